@@ -1,0 +1,125 @@
+margin-read offset of the column's sense amplifier
+* A lone word-line pulse through a kit buffer can't be shorter than about 100 ps, which
+* already splits the bitlines by 200 mV or more. So the stored 1 on WL14 and the stored 0 on
+* WL12 are both read, with equal base pulses, and x lengthens one of them: x > 0 the 1,
+* x < 0 the 0. The split then passes smoothly through zero, at a common-mode drop.
+.param x=0 mr=0 edge=100p base=120p start=1.2n
+.param wone={base+max(x,0)} wzero={base+max(-x,0)}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
+
+* SOURCES
+vpre pre_in 0 pwl(0 0 1n 0 1.1n {vdd})
+vone one_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+wone} {vdd} {start+wone+edge} 0)
+vzero zero_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+wzero} {vdd} {start+wzero+edge} 0)
+vmrs mrs_in 0 pwl(0 0 1.9n 0 2n {vdd*mr})
+vsae sae_in 0 pwl(0 0 2.1n 0 2.2n {vdd})
+
+* DRIVERS
+xidle 0 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
+xpre pre_in 0 0 vddp vddp preb sky130_fd_sc_hd__buf_2
+xone one_in 0 0 vddp vddp wl14 sky130_fd_sc_hd__buf_2
+xzero zero_in 0 0 vddp vddp wl12 sky130_fd_sc_hd__buf_2
+xmrs mrs_in 0 0 vddp vddp mrs sky130_fd_sc_hd__buf_2
+xsae sae_in 0 0 vddp vddp sae sky130_fd_sc_hd__buf_4
+
+* COLUMN
+xcol idle idle idle idle idle idle idle idle idle idle idle idle wl12 idle wl14 idle
++ idle idle preb sae mrs idle idle so sob vdd vddp 0 column
+
+* IO LATCH INPUTS
+xloadso so 0 0 vddp vddp so_load sky130_fd_sc_hd__inv_1
+xloadsob sob 0 0 vddp vddp sob_load sky130_fd_sc_hd__inv_1
+
+* CELL DATA
+.ic v(xcol.xp7.q0)={vdd} v(xcol.xp7.qb0)=0 v(xcol.xp7.q1)=0 v(xcol.xp7.qb1)={vdd}
+.ic v(xcol.xp0.q0)=0 v(xcol.xp0.qb0)={vdd} v(xcol.xp0.q1)={vdd} v(xcol.xp0.qb1)=0
+.ic v(xcol.xp1.q0)=0 v(xcol.xp1.qb0)={vdd} v(xcol.xp1.q1)={vdd} v(xcol.xp1.qb1)=0
+.ic v(xcol.xp2.q0)=0 v(xcol.xp2.qb0)={vdd} v(xcol.xp2.q1)={vdd} v(xcol.xp2.qb1)=0
+.ic v(xcol.xp3.q0)=0 v(xcol.xp3.qb0)={vdd} v(xcol.xp3.q1)={vdd} v(xcol.xp3.qb1)=0
+.ic v(xcol.xp4.q0)=0 v(xcol.xp4.qb0)={vdd} v(xcol.xp4.q1)={vdd} v(xcol.xp4.qb1)=0
+.ic v(xcol.xp5.q0)=0 v(xcol.xp5.qb0)={vdd} v(xcol.xp5.q1)={vdd} v(xcol.xp5.qb1)=0
+.ic v(xcol.xp6.q0)=0 v(xcol.xp6.qb0)={vdd} v(xcol.xp6.q1)={vdd} v(xcol.xp6.qb1)=0
+
+.save v(vdd) v(so) v(sob) v(sae) v(xcol.bl) v(xcol.blb)
+
+.control
+set num_threads=1
+let xmax = 150e-12
+let offlo = 0
+let offhi = 0
+let onlo = 0
+let onhi = 0
+
+* BISECTION
+* Each pass brackets the trip in x: a read of 1 moves the top down, a read of 0 the bottom up.
+let pass = 0
+while pass < 2
+  alterparam mr = $&pass
+  let lo = -xmax
+  let hi = xmax
+  let step = 0
+  while step < 11
+    let mid = (lo + hi) / 2
+    alterparam x = $&mid
+    reset
+    tran 2p 2.7n
+    let vso = 1e99
+    let vsob = 1e99
+    meas tran vso find v(so) at=2.6n
+    meas tran vsob find v(sob) at=2.6n
+    if vso > vsob
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  if pass = 0
+    let offlo = lo
+    let offhi = hi
+  else
+    let onlo = lo
+    let onhi = hi
+  end
+  let pass = pass + 1
+end
+echo "rec xmax $&xmax"
+echo "rec off_lo $&offlo"
+echo "rec off_hi $&offhi"
+echo "rec on_lo $&onlo"
+echo "rec on_hi $&onhi"
+
+* SPLITS
+* The margin-read step itself shows on BL, so the split of each trip is taken in a rerun at
+* the same pulse with margin-read off.
+alterparam mr = 0
+let pass = 0
+while pass < 2
+  if pass = 0
+    let mid = (offlo + offhi) / 2
+  else
+    let mid = (onlo + onhi) / 2
+  end
+  alterparam x = $&mid
+  reset
+  tran 2p 2.7n
+  let half = v(vdd)[0] / 2
+  let tsae = 1e99
+  let vbl = 1e99
+  let vblb = 1e99
+  meas tran tsae when v(sae)=$&half rise=1
+  meas tran vbl find v(xcol.bl) at=$&tsae
+  meas tran vblb find v(xcol.blb) at=$&tsae
+  let split = vbl - vblb
+  if pass = 0
+    echo "rec split_off $&split"
+  else
+    echo "rec split_on $&split"
+  end
+  let pass = pass + 1
+end
+.endc
+.end

@@ -1,0 +1,143 @@
+// Self-checking testbench of the macro bench sequencer and its read count.
+`timescale 1ns / 1ps
+
+module macro_sequencer_tb;
+    import memory_model_pkg::*;
+
+    localparam int CASES = 11;
+    localparam int LAST_EDGE = 80;
+    localparam int CHECK_EDGE = 26;
+    localparam int NONE = 8;
+
+    // CASES
+    localparam int THRESHOLDS [CASES] = '{2, 0, 6, 2, 2, 2, 2, 7, NONE, 2, 2};
+    localparam fault_t FAULTS [CASES] = '{
+        NO_FAULT, NO_FAULT, NO_FAULT, WRONG_BIT, WRONG_BIT, WRONG_BIT, INVALID_BIT,
+        NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN
+    };
+    localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 49, 30, 77, 66, 0, 0, 0, 0};
+    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8};
+    localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3};
+    localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0};
+
+    logic clk;
+    int edge_index;  // the coming CLK rise
+    int errors [CASES];
+
+    initial begin
+        clk = 1'b0;
+        edge_index = 0;
+    end
+
+    // CLK rises at 10 ns + 20 ns * k.
+    always #10 clk = ~clk;
+
+    always @(posedge clk)
+        edge_index <= edge_index + 1;
+
+    for (genvar i = 0; i < CASES; i++) begin : cases
+        logic pd, ce, we, mr, tie0, both0, tie1, both1, done, fail;
+        logic [3:0] a;
+        logic [15:0] d, qh, ql;
+        logic [2:0] trim, fuse_code;
+        logic [4:0] good_reads;
+        int violations;
+
+        macro_sequencer sequencer (
+            .clk(clk),
+            .qh(qh),
+            .ql(ql),
+            .pd(pd),
+            .ce(ce),
+            .we(we),
+            .a(a),
+            .d(d),
+            .mr(mr),
+            .trim(trim),
+            .tie0(tie0),
+            .both0(both0),
+            .tie1(tie1),
+            .both1(both1),
+            .done(done),
+            .fail(fail),
+            .fuse_code(fuse_code),
+            .good_reads(good_reads)
+        );
+
+        memory_model #(
+            .THRESHOLD(THRESHOLDS[i]),
+            .FAULT(FAULTS[i]),
+            .FAULT_EDGE(FAULT_EDGES[i])
+        ) memory (
+            .clk(clk),
+            .pd(pd),
+            .ce(ce),
+            .we(we),
+            .a(a),
+            .d(d),
+            .mr(mr),
+            .trim(trim),
+            .tie0(tie0),
+            .both0(both0),
+            .tie1(tie1),
+            .both1(both1),
+            .qh(qh),
+            .ql(ql),
+            .violations(violations)
+        );
+
+        task automatic expect_value(input string name, input int seen, input int wanted);
+            if (seen != wanted) begin
+                $display("case %0d edge %0d: %s is %0d, expected %0d", i, edge_index, name, seen, wanted);
+                errors[i] = errors[i] + 1;
+            end
+        endtask
+
+        initial errors[i] = 0;
+
+        // PIN CHECK
+        always @(posedge clk) begin
+            int e;
+
+            e = edge_index;
+            expect_value("pd", int'(pd), e == 0 ? 1 : 0);
+            expect_value("tie0", int'(tie0), 0);
+            expect_value("both0", int'(both0), 0);
+            expect_value("tie1", int'(tie1), 1);
+            expect_value("both1", int'(both1), (e <= 63 || (e >= 69 && e <= 73)) ? 1 : 0);
+            if (e < 2 || e == 63 || e == 68 || e == 73 || e >= 78)
+                expect_value("ce", int'(ce), 0);
+            if (e >= CHECK_EDGE) begin
+                expect_value("mr", int'(mr), 0);
+                expect_value("trim", int'(trim), FUSE_CODES[i]);
+                expect_value("done", int'(done), int'(!FAILS[i]));
+                expect_value("fail", int'(fail), int'(FAILS[i]));
+                expect_value("fuse_code", int'(fuse_code), FUSE_CODES[i]);
+            end
+            if (e <= 32)
+                expect_value("good_reads", int'(good_reads), 0);
+            if (e == LAST_EDGE) begin
+                expect_value("good_reads", int'(good_reads), GOOD_READS[i]);
+                expect_value("mode violations", violations, 0);
+            end
+        end
+    end
+
+    // SUMMARY
+    initial begin
+        int total;
+
+        wait (edge_index == LAST_EDGE + 1);
+        total = 0;
+        for (int i = 0; i < CASES; i++) begin
+            $display("macro_sequencer case %0d threshold %0d fault %0d: %0d errors",
+                     i, THRESHOLDS[i], FAULTS[i], errors[i]);
+            total += errors[i];
+        end
+        if (total != 0)
+            $fatal(1, "macro_sequencer: %0d errors", total);
+        $display("macro_sequencer: all %0d cases passed", CASES);
+        $finish;
+    end
+
+endmodule
