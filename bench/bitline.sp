@@ -1,6 +1,5 @@
 ardpairsram bitline: normal and high-speed reads at the far column
 
-.include spice/decoder.spice
 .include spice/array.spice
 
 * SUPPLIES
@@ -76,38 +75,7 @@ xload_sob15 sob15 0 0 vdd vdd load_sob15 sky130_fd_sc_hd__inv_1
 
 * CELL DATA
 * Row 0 and pair 4 hold 0 (BL falls), every other cell holds 1.
-.ic v(xarray.xc0.xp0.q0)=0 v(xarray.xc0.xp0.q1)={vdd} v(xarray.xc0.xp1.q0)={vdd} v(xarray.xc0.xp1.q1)={vdd} v(xarray.xc0.xp2.q0)={vdd} v(xarray.xc0.xp2.q1)={vdd} v(xarray.xc0.xp3.q0)={vdd} v(xarray.xc0.xp3.q1)={vdd}
-+ v(xarray.xc0.xp4.q0)=0 v(xarray.xc0.xp4.q1)=0 v(xarray.xc0.xp5.q0)={vdd} v(xarray.xc0.xp5.q1)={vdd} v(xarray.xc0.xp6.q0)={vdd} v(xarray.xc0.xp6.q1)={vdd} v(xarray.xc0.xp7.q0)={vdd} v(xarray.xc0.xp7.q1)={vdd}
-.ic v(xarray.xc1.xp0.q0)=0 v(xarray.xc1.xp0.q1)={vdd} v(xarray.xc1.xp1.q0)={vdd} v(xarray.xc1.xp1.q1)={vdd} v(xarray.xc1.xp2.q0)={vdd} v(xarray.xc1.xp2.q1)={vdd} v(xarray.xc1.xp3.q0)={vdd} v(xarray.xc1.xp3.q1)={vdd}
-+ v(xarray.xc1.xp4.q0)=0 v(xarray.xc1.xp4.q1)=0 v(xarray.xc1.xp5.q0)={vdd} v(xarray.xc1.xp5.q1)={vdd} v(xarray.xc1.xp6.q0)={vdd} v(xarray.xc1.xp6.q1)={vdd} v(xarray.xc1.xp7.q0)={vdd} v(xarray.xc1.xp7.q1)={vdd}
-.ic v(xarray.xc2.xp0.q0)=0 v(xarray.xc2.xp0.q1)={vdd} v(xarray.xc2.xp1.q0)={vdd} v(xarray.xc2.xp1.q1)={vdd} v(xarray.xc2.xp2.q0)={vdd} v(xarray.xc2.xp2.q1)={vdd} v(xarray.xc2.xp3.q0)={vdd} v(xarray.xc2.xp3.q1)={vdd}
-+ v(xarray.xc2.xp4.q0)=0 v(xarray.xc2.xp4.q1)=0 v(xarray.xc2.xp5.q0)={vdd} v(xarray.xc2.xp5.q1)={vdd} v(xarray.xc2.xp6.q0)={vdd} v(xarray.xc2.xp6.q1)={vdd} v(xarray.xc2.xp7.q0)={vdd} v(xarray.xc2.xp7.q1)={vdd}
-.ic v(xarray.xc3.xp0.q0)=0 v(xarray.xc3.xp0.q1)={vdd} v(xarray.xc3.xp1.q0)={vdd} v(xarray.xc3.xp1.q1)={vdd} v(xarray.xc3.xp2.q0)={vdd} v(xarray.xc3.xp2.q1)={vdd} v(xarray.xc3.xp3.q0)={vdd} v(xarray.xc3.xp3.q1)={vdd}
-+ v(xarray.xc3.xp4.q0)=0 v(xarray.xc3.xp4.q1)=0 v(xarray.xc3.xp5.q0)={vdd} v(xarray.xc3.xp5.q1)={vdd} v(xarray.xc3.xp6.q0)={vdd} v(xarray.xc3.xp6.q1)={vdd} v(xarray.xc3.xp7.q0)={vdd} v(xarray.xc3.xp7.q1)={vdd}
-.ic v(xarray.xc4.xp0.q0)=0 v(xarray.xc4.xp0.q1)={vdd} v(xarray.xc4.xp1.q0)={vdd} v(xarray.xc4.xp1.q1)={vdd} v(xarray.xc4.xp2.q0)={vdd} v(xarray.xc4.xp2.q1)={vdd} v(xarray.xc4.xp3.q0)={vdd} v(xarray.xc4.xp3.q1)={vdd}
-+ v(xarray.xc4.xp4.q0)=0 v(xarray.xc4.xp4.q1)=0 v(xarray.xc4.xp5.q0)={vdd} v(xarray.xc4.xp5.q1)={vdd} v(xarray.xc4.xp6.q0)={vdd} v(xarray.xc4.xp6.q1)={vdd} v(xarray.xc4.xp7.q0)={vdd} v(xarray.xc4.xp7.q1)={vdd}
-.ic v(xarray.xc5.xp0.q0)=0 v(xarray.xc5.xp0.q1)={vdd} v(xarray.xc5.xp1.q0)={vdd} v(xarray.xc5.xp1.q1)={vdd} v(xarray.xc5.xp2.q0)={vdd} v(xarray.xc5.xp2.q1)={vdd} v(xarray.xc5.xp3.q0)={vdd} v(xarray.xc5.xp3.q1)={vdd}
-+ v(xarray.xc5.xp4.q0)=0 v(xarray.xc5.xp4.q1)=0 v(xarray.xc5.xp5.q0)={vdd} v(xarray.xc5.xp5.q1)={vdd} v(xarray.xc5.xp6.q0)={vdd} v(xarray.xc5.xp6.q1)={vdd} v(xarray.xc5.xp7.q0)={vdd} v(xarray.xc5.xp7.q1)={vdd}
-.ic v(xarray.xc6.xp0.q0)=0 v(xarray.xc6.xp0.q1)={vdd} v(xarray.xc6.xp1.q0)={vdd} v(xarray.xc6.xp1.q1)={vdd} v(xarray.xc6.xp2.q0)={vdd} v(xarray.xc6.xp2.q1)={vdd} v(xarray.xc6.xp3.q0)={vdd} v(xarray.xc6.xp3.q1)={vdd}
-+ v(xarray.xc6.xp4.q0)=0 v(xarray.xc6.xp4.q1)=0 v(xarray.xc6.xp5.q0)={vdd} v(xarray.xc6.xp5.q1)={vdd} v(xarray.xc6.xp6.q0)={vdd} v(xarray.xc6.xp6.q1)={vdd} v(xarray.xc6.xp7.q0)={vdd} v(xarray.xc6.xp7.q1)={vdd}
-.ic v(xarray.xc7.xp0.q0)=0 v(xarray.xc7.xp0.q1)={vdd} v(xarray.xc7.xp1.q0)={vdd} v(xarray.xc7.xp1.q1)={vdd} v(xarray.xc7.xp2.q0)={vdd} v(xarray.xc7.xp2.q1)={vdd} v(xarray.xc7.xp3.q0)={vdd} v(xarray.xc7.xp3.q1)={vdd}
-+ v(xarray.xc7.xp4.q0)=0 v(xarray.xc7.xp4.q1)=0 v(xarray.xc7.xp5.q0)={vdd} v(xarray.xc7.xp5.q1)={vdd} v(xarray.xc7.xp6.q0)={vdd} v(xarray.xc7.xp6.q1)={vdd} v(xarray.xc7.xp7.q0)={vdd} v(xarray.xc7.xp7.q1)={vdd}
-.ic v(xarray.xc8.xp0.q0)=0 v(xarray.xc8.xp0.q1)={vdd} v(xarray.xc8.xp1.q0)={vdd} v(xarray.xc8.xp1.q1)={vdd} v(xarray.xc8.xp2.q0)={vdd} v(xarray.xc8.xp2.q1)={vdd} v(xarray.xc8.xp3.q0)={vdd} v(xarray.xc8.xp3.q1)={vdd}
-+ v(xarray.xc8.xp4.q0)=0 v(xarray.xc8.xp4.q1)=0 v(xarray.xc8.xp5.q0)={vdd} v(xarray.xc8.xp5.q1)={vdd} v(xarray.xc8.xp6.q0)={vdd} v(xarray.xc8.xp6.q1)={vdd} v(xarray.xc8.xp7.q0)={vdd} v(xarray.xc8.xp7.q1)={vdd}
-.ic v(xarray.xc9.xp0.q0)=0 v(xarray.xc9.xp0.q1)={vdd} v(xarray.xc9.xp1.q0)={vdd} v(xarray.xc9.xp1.q1)={vdd} v(xarray.xc9.xp2.q0)={vdd} v(xarray.xc9.xp2.q1)={vdd} v(xarray.xc9.xp3.q0)={vdd} v(xarray.xc9.xp3.q1)={vdd}
-+ v(xarray.xc9.xp4.q0)=0 v(xarray.xc9.xp4.q1)=0 v(xarray.xc9.xp5.q0)={vdd} v(xarray.xc9.xp5.q1)={vdd} v(xarray.xc9.xp6.q0)={vdd} v(xarray.xc9.xp6.q1)={vdd} v(xarray.xc9.xp7.q0)={vdd} v(xarray.xc9.xp7.q1)={vdd}
-.ic v(xarray.xc10.xp0.q0)=0 v(xarray.xc10.xp0.q1)={vdd} v(xarray.xc10.xp1.q0)={vdd} v(xarray.xc10.xp1.q1)={vdd} v(xarray.xc10.xp2.q0)={vdd} v(xarray.xc10.xp2.q1)={vdd} v(xarray.xc10.xp3.q0)={vdd} v(xarray.xc10.xp3.q1)={vdd}
-+ v(xarray.xc10.xp4.q0)=0 v(xarray.xc10.xp4.q1)=0 v(xarray.xc10.xp5.q0)={vdd} v(xarray.xc10.xp5.q1)={vdd} v(xarray.xc10.xp6.q0)={vdd} v(xarray.xc10.xp6.q1)={vdd} v(xarray.xc10.xp7.q0)={vdd} v(xarray.xc10.xp7.q1)={vdd}
-.ic v(xarray.xc11.xp0.q0)=0 v(xarray.xc11.xp0.q1)={vdd} v(xarray.xc11.xp1.q0)={vdd} v(xarray.xc11.xp1.q1)={vdd} v(xarray.xc11.xp2.q0)={vdd} v(xarray.xc11.xp2.q1)={vdd} v(xarray.xc11.xp3.q0)={vdd} v(xarray.xc11.xp3.q1)={vdd}
-+ v(xarray.xc11.xp4.q0)=0 v(xarray.xc11.xp4.q1)=0 v(xarray.xc11.xp5.q0)={vdd} v(xarray.xc11.xp5.q1)={vdd} v(xarray.xc11.xp6.q0)={vdd} v(xarray.xc11.xp6.q1)={vdd} v(xarray.xc11.xp7.q0)={vdd} v(xarray.xc11.xp7.q1)={vdd}
-.ic v(xarray.xc12.xp0.q0)=0 v(xarray.xc12.xp0.q1)={vdd} v(xarray.xc12.xp1.q0)={vdd} v(xarray.xc12.xp1.q1)={vdd} v(xarray.xc12.xp2.q0)={vdd} v(xarray.xc12.xp2.q1)={vdd} v(xarray.xc12.xp3.q0)={vdd} v(xarray.xc12.xp3.q1)={vdd}
-+ v(xarray.xc12.xp4.q0)=0 v(xarray.xc12.xp4.q1)=0 v(xarray.xc12.xp5.q0)={vdd} v(xarray.xc12.xp5.q1)={vdd} v(xarray.xc12.xp6.q0)={vdd} v(xarray.xc12.xp6.q1)={vdd} v(xarray.xc12.xp7.q0)={vdd} v(xarray.xc12.xp7.q1)={vdd}
-.ic v(xarray.xc13.xp0.q0)=0 v(xarray.xc13.xp0.q1)={vdd} v(xarray.xc13.xp1.q0)={vdd} v(xarray.xc13.xp1.q1)={vdd} v(xarray.xc13.xp2.q0)={vdd} v(xarray.xc13.xp2.q1)={vdd} v(xarray.xc13.xp3.q0)={vdd} v(xarray.xc13.xp3.q1)={vdd}
-+ v(xarray.xc13.xp4.q0)=0 v(xarray.xc13.xp4.q1)=0 v(xarray.xc13.xp5.q0)={vdd} v(xarray.xc13.xp5.q1)={vdd} v(xarray.xc13.xp6.q0)={vdd} v(xarray.xc13.xp6.q1)={vdd} v(xarray.xc13.xp7.q0)={vdd} v(xarray.xc13.xp7.q1)={vdd}
-.ic v(xarray.xc14.xp0.q0)=0 v(xarray.xc14.xp0.q1)={vdd} v(xarray.xc14.xp1.q0)={vdd} v(xarray.xc14.xp1.q1)={vdd} v(xarray.xc14.xp2.q0)={vdd} v(xarray.xc14.xp2.q1)={vdd} v(xarray.xc14.xp3.q0)={vdd} v(xarray.xc14.xp3.q1)={vdd}
-+ v(xarray.xc14.xp4.q0)=0 v(xarray.xc14.xp4.q1)=0 v(xarray.xc14.xp5.q0)={vdd} v(xarray.xc14.xp5.q1)={vdd} v(xarray.xc14.xp6.q0)={vdd} v(xarray.xc14.xp6.q1)={vdd} v(xarray.xc14.xp7.q0)={vdd} v(xarray.xc14.xp7.q1)={vdd}
-.ic v(xarray.xc15.xp0.q0)=0 v(xarray.xc15.xp0.q1)={vdd} v(xarray.xc15.xp1.q0)={vdd} v(xarray.xc15.xp1.q1)={vdd} v(xarray.xc15.xp2.q0)={vdd} v(xarray.xc15.xp2.q1)={vdd} v(xarray.xc15.xp3.q0)={vdd} v(xarray.xc15.xp3.q1)={vdd}
-+ v(xarray.xc15.xp4.q0)=0 v(xarray.xc15.xp4.q1)=0 v(xarray.xc15.xp5.q0)={vdd} v(xarray.xc15.xp5.q1)={vdd} v(xarray.xc15.xp6.q0)={vdd} v(xarray.xc15.xp6.q1)={vdd} v(xarray.xc15.xp7.q0)={vdd} v(xarray.xc15.xp7.q1)={vdd}
+.include bench/state_bitline.spice
 
 .control
 set num_threads=1

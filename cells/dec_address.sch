@@ -4,44 +4,45 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by cells/typeset.py from its table; edit the table, not this file} 0 -120 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 0 40 0 0 {name=p2 lab=TRUE}
+C {devices/opin.sym} 0 80 0 0 {name=p3 lab=COMPLEMENT}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VDDP}
+C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input stage: minimum load on A} 245 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l_M1_t lab=ABAR}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l_M1_g lab=A}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l_M1_u lab=VSS}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l_M1_b lab=VSS}
+T {input stage: minimum load on A} 230 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twice the n for equal edges} 565 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 70 0 1 {name=l_M2_t lab=VDDP}
+C {devices/lab_pin.sym} 500 100 0 0 {name=l_M2_g lab=A}
+C {devices/lab_pin.sym} 540 130 0 1 {name=l_M2_u lab=ABAR}
+C {devices/lab_pin.sym} 540 100 0 1 {name=l_M2_b lab=VDDP}
+T {twice the n for equal edges} 550 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives a 50 um address line} 885 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 70 0 1 {name=l_M3_t lab=TRUE}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l_M3_g lab=ABAR}
+C {devices/lab_pin.sym} 860 130 0 1 {name=l_M3_u lab=VSS}
+C {devices/lab_pin.sym} 860 100 0 1 {name=l_M3_b lab=VSS}
+T {drives a 50 um address line} 870 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 100 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twice the n} 1205 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {matches the true line's driver} 245 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {twice the n} 565 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l1 lab=ABAR}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=A}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
-C {devices/lab_pin.sym} 540 70 0 1 {name=l5 lab=VDDP}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l6 lab=A}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l7 lab=ABAR}
-C {devices/lab_pin.sym} 540 100 0 1 {name=l8 lab=VDDP}
-C {devices/lab_pin.sym} 860 70 0 1 {name=l9 lab=TRUE}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l10 lab=ABAR}
-C {devices/lab_pin.sym} 860 130 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 860 100 0 1 {name=l12 lab=VSS}
-C {devices/lab_pin.sym} 1180 70 0 1 {name=l13 lab=VDDP}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l14 lab=ABAR}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l15 lab=TRUE}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l16 lab=VDDP}
-C {devices/lab_pin.sym} 220 290 0 1 {name=l17 lab=COMPLEMENT}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l18 lab=A}
-C {devices/lab_pin.sym} 220 350 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 220 320 0 1 {name=l20 lab=VSS}
-C {devices/lab_pin.sym} 540 290 0 1 {name=l21 lab=VDDP}
-C {devices/lab_pin.sym} 500 320 0 0 {name=l22 lab=A}
-C {devices/lab_pin.sym} 540 350 0 1 {name=l23 lab=COMPLEMENT}
-C {devices/lab_pin.sym} 540 320 0 1 {name=l24 lab=VDDP}
-C {devices/ipin.sym} -100 -100 0 0 {name=p1 lab=A}
-C {devices/opin.sym} -100 -60 0 0 {name=p2 lab=TRUE}
-C {devices/opin.sym} -100 -20 0 0 {name=p3 lab=COMPLEMENT}
-C {devices/iopin.sym} -100 20 0 0 {name=p4 lab=VDDP}
-C {devices/iopin.sym} -100 60 0 0 {name=p5 lab=VSS}
+C {devices/lab_pin.sym} 1180 70 0 1 {name=l_M4_t lab=VDDP}
+C {devices/lab_pin.sym} 1140 100 0 0 {name=l_M4_g lab=ABAR}
+C {devices/lab_pin.sym} 1180 130 0 1 {name=l_M4_u lab=TRUE}
+C {devices/lab_pin.sym} 1180 100 0 1 {name=l_M4_b lab=VDDP}
+T {twice the n} 1190 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 270 0 1 {name=l_M5_t lab=COMPLEMENT}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l_M5_g lab=A}
+C {devices/lab_pin.sym} 220 330 0 1 {name=l_M5_u lab=VSS}
+C {devices/lab_pin.sym} 220 300 0 1 {name=l_M5_b lab=VSS}
+T {matches the true line's driver} 230 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 300 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 270 0 1 {name=l_M6_t lab=VDDP}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l_M6_g lab=A}
+C {devices/lab_pin.sym} 540 330 0 1 {name=l_M6_u lab=COMPLEMENT}
+C {devices/lab_pin.sym} 540 300 0 1 {name=l_M6_b lab=VDDP}
+T {twice the n} 550 340 0 0 0.15 0.15 {}

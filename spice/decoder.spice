@@ -9,10 +9,12 @@ xa2 A2 a2t_drive a2c_drive VDDP VSS dec_address
 xa3 A3 a3t_drive a3c_drive VDDP VSS dec_address
 
 * WLEN RISE DELAY
-* WLOFF leaves the delay chain through its bypass muxes even at code 0. The word line is
-* held back by a copy of that path on WLEN's rise only (the LATE line), so code 0 gives
-* little or no pulse and every code tracks the chain. Keep dec_mux_replica equal to chain_mux.
-* The pulse is formed in the pair gates, so that the lines carry only wide pulses.
+* WLOFF leaves the delay chain through four bypass muxes even at code 0, so the word line
+* is held back on WLEN's rise by copies of that mux (LATE line) and released on its fall
+* (EARLY line). Code 0 then gives no pulse and each code adds one chain unit. The copies'
+* light loads set code 0 just short of the shortest pulse that the pair gates and drivers
+* pass; keep dec_mux_replica equal to chain_mux. The pulse is formed in the pair gates, so
+* that the lines carry only wide pulses.
 xwlen_input WLEN wlen_buffered VDDP VSS dec_wlen_input
 xlate0 wlen_buffered wlen_late0 VDDP VSS dec_mux_replica
 xlate1 wlen_late0 wlen_late1 VDDP VSS dec_mux_replica

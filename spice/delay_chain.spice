@@ -10,19 +10,19 @@ xtrim2 TRIM2 trim2b VDDP VSS chain_inv
 xinput VSS START VSS VDDP start_buffered VDDP VSS chain_mux
 
 * BIT 0
-xunit0 start_buffered delayed0 VDDP VSS chain_unit_rise
+xunit0 start_buffered delayed0 VDDP VSS chain_unit
 xmux0 delayed0 start_buffered TRIM0 trim0b stage0 VDDP VSS chain_mux
 
 * BIT 1
-xunit1a stage0 unit1a VDDP VSS chain_unit_rise
-xunit1b unit1a delayed1 VDDP VSS chain_unit_rise
+xunit1a stage0 unit1a VDDP VSS chain_unit
+xunit1b unit1a delayed1 VDDP VSS chain_unit
 xmux1 delayed1 stage0 TRIM1 trim1b stage1 VDDP VSS chain_mux
 
 * BIT 2
-xunit2a stage1 unit2a VDDP VSS chain_unit_rise
-xunit2b unit2a unit2b VDDP VSS chain_unit_rise
-xunit2c unit2b unit2c VDDP VSS chain_unit_rise
-xunit2d unit2c delayed2 VDDP VSS chain_unit_rise
+xunit2a stage1 unit2a VDDP VSS chain_unit
+xunit2b unit2a unit2b VDDP VSS chain_unit
+xunit2c unit2b unit2c VDDP VSS chain_unit
+xunit2d unit2c delayed2 VDDP VSS chain_unit
 xmux2 delayed2 stage1 TRIM2 trim2b WLOFF VDDP VSS chain_mux
 
 * SAE DELAY
