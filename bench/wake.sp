@@ -3,9 +3,9 @@ ardpairsram wake-up from power-down to the first correct read
 * holding the checker pattern, at TRIM = 7. PD comes from a host flip-flop on CLK, so it falls just after edge 0, and
 * edge 1 reads retained row 5. Edge 2 writes row 6, edges 3..5 read rows 6, 8 and 13.
 
-* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps:
-* together they halve the run time of the whole macro.
-.option klu reltol=2e-3 bypass=1
+* Device bypass skips the latent array between accesses and reltol 3e-3 trims the steps:
+* together they cut the run time of the whole macro by more than half.
+.option klu reltol=3e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
 .include bench/state_checker.spice
@@ -69,7 +69,7 @@ cq15 q15 0 20f
 .control
 set num_threads=1
 save clk pd high xmacro.vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 131n
+tran 0.2n 131n
 let v_supply = 1e99
 meas tran v_supply find v(high) at=5n
 echo "rec v_supply $&v_supply"

@@ -24,9 +24,11 @@ CELLS["ctl_nand3"] = ([("A", "in"), ("B", "in"), ("C", "in"), ("Y", "out"), ("VD
 ])
 
 # FLIP-FLOPS
-CELLS["ctl_dff"] = ([("D", "in"), ("CLK", "in"), ("Q", "out"), ("VDDP", "io"), ("VSS", "io")], flop(False))
-CELLS["ctl_dffr"] = ([("D", "in"), ("CLK", "in"), ("R", "in"), ("Q", "out"), ("VDDP", "io"), ("VSS", "io")],
-                     flop(True))
+# The control's clock tree gives every flop both phases, so the flops have no clock inverters.
+CELLS["ctl_dff"] = ([("D", "in"), ("CKB", "in"), ("CKI", "in"), ("Q", "out"), ("VDDP", "io"), ("VSS", "io")],
+                    flop(False, phases=("CKB", "CKI")))
+CELLS["ctl_dffr"] = ([("D", "in"), ("CKB", "in"), ("CKI", "in"), ("R", "in"), ("Q", "out"), ("VDDP", "io"),
+                      ("VSS", "io")], flop(True, phases=("CKB", "CKI")))
 
 
 # WRITE TIMER

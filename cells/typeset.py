@@ -110,14 +110,20 @@ def transmission(prefix, a, b, on_high, on_low, reason, supply="VDDP", lp=0.15):
     ]
 
 
-def flop(reset, supply="VDDP", lp=0.15, prefix="", d="D", clock="CLK", r="R", q="Q"):
-    # positive edge; reset (high) forces Q low through the master NAND and the slave NOR
+def flop(reset, supply="VDDP", lp=0.15, prefix="", d="D", clock="CLK", r="R", q="Q", phases=None):
+    # positive edge; reset (high) forces Q low through the master NAND and the slave NOR.
+    # With phases (CLK complement, CLK) from outside, the flop has no clock inverters of its own.
     def p(name):
         return prefix + name
     k = dict(supply=supply, lp=lp)
-    rows = inverter(p("ck0"), clock, p("ckb"), 0.42, 0.84, "local clock", "local clock", **k)
-    rows += inverter(p("ck1"), p("ckb"), p("cki"), 0.42, 0.84, "local clock", "local clock", **k)
-    rows += transmission(p("in"), d, p("m"), p("ckb"), p("cki"), "master input", **k)
+    if phases:
+        clock_b, clock_i = phases
+        rows = []
+    else:
+        clock_b, clock_i = p("ckb"), p("cki")
+        rows = inverter(p("ck0"), clock, clock_b, 0.42, 0.84, "local clock", "local clock", **k)
+        rows += inverter(p("ck1"), clock_b, clock_i, 0.42, 0.84, "local clock", "local clock", **k)
+    rows += transmission(p("in"), d, p("m"), clock_b, clock_i, "master input", **k)
     if reset:
         rows += inverter(p("rb"), r, p("rb"), 0.42, 0.84, "reset complement", "reset complement", **k)
         rows += gate(p("m"), p("m"), p("rb"), p("mb"), "nand", 0.84, 0.84, "master, reset forces high", "master",
@@ -125,14 +131,14 @@ def flop(reset, supply="VDDP", lp=0.15, prefix="", d="D", clock="CLK", r="R", q=
     else:
         rows += inverter(p("m"), p("m"), p("mb"), 0.42, 0.84, "master", "master", **k)
     rows += inverter(p("mf"), p("mb"), p("mf"), 0.42, 0.42, "weak keeper", "weak keeper", **k)
-    rows += transmission(p("mk"), p("mf"), p("m"), p("cki"), p("ckb"), "master keeper", **k)
-    rows += transmission(p("sl"), p("mb"), p("s"), p("cki"), p("ckb"), "slave input", **k)
+    rows += transmission(p("mk"), p("mf"), p("m"), clock_i, clock_b, "master keeper", **k)
+    rows += transmission(p("sl"), p("mb"), p("s"), clock_i, clock_b, "slave input", **k)
     if reset:
         rows += gate(p("s"), p("s"), r, p("sb"), "nor", 0.42, 1.68, "slave, reset forces low", "slave", **k)
     else:
         rows += inverter(p("s"), p("s"), p("sb"), 0.42, 0.84, "slave", "slave", **k)
     rows += inverter(p("sf"), p("sb"), p("sf"), 0.42, 0.42, "weak keeper", "weak keeper", **k)
-    rows += transmission(p("sk"), p("sf"), p("s"), p("ckb"), p("cki"), "slave keeper", **k)
+    rows += transmission(p("sk"), p("sf"), p("s"), clock_b, clock_i, "slave keeper", **k)
     rows += inverter(p("q"), p("s"), q, 0.84, 1.68, "drives a block input", "matches pull-down", **k)
     return rows
 

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who saw only the requirements and the
+plan and worked concrete cases through it. The first review found R1 to R9; the plan was fixed before
+any circuit was drawn. The second found S1 to S4 in the fixed plan. Each entry below is a case that
+held for the plan, with the fix that the design carries and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Bitline at ss_cold with a 100 ps word-line edge and a 60 uA cell: the split is set by the ramp,
+       and the high-speed ratio comes to 0.71, or 0.8 with a 20 ps pair skew.
+     - high
+     - Word-line edge under 40 ps at the far column; both word lines of a pair from one pair gate with
+       matched drivers. A long access device was found to make the ratio worse (its channel charge works
+       against the split), so the access is 0.42/0.40 and each bitline carries a MIM load to about 53 fF.
+     - bitline bench at every corner (ratio, edge_ps, skew_ps); rows highspeed_ratio, wordline_edge,
+       pair_skew.
+   * - R2
+     - ss_cold with margin-read at 60 mV and a 10 to 15 ps trim step: the guard step adds about 40 mV,
+       the latch integrates past SAE and code 7 has no guard, so the searched code gives 40 to 100 mV.
+     - high
+     - The chain's WLOFF ends the word line before SAE, so the split is frozen; the trim search fails
+       when the first pass is code 7 or no code passes.
+     - macro bench (split_mv, code) at every corner; chain bench (split at every code, wl_at_sae_mv);
+       trim_search self-check (thresholds 7 and none give fail).
+   * - R3
+     - Margin-read as a device imbalance, centred at 75 mV at tt: the input overdrive changes 1.8 times
+       over the corners, so the offset runs from 53 to 97 mV.
+     - high
+     - Margin-read injects a fixed charge on BL: three 0.78 fF MOM capacitors stepped from VDDP to VSS,
+       with a matching dummy load on BLB.
+     - margin bench at every corner and 40 samples; row margin_offset; planted fault margin-read on the
+       wrong side.
+   * - R4
+     - ss_cold with the threshold at code 7 and TRIM not registered: three cycles a code overrun cycle
+       23, or the next TRIM lands inside the second read.
+     - high
+     - TRIM and MR are captured with A, CE and WE; the search reads twice back to back at each code and
+       decides code 7 at cycle 18.
+     - trim_search self-check at thresholds 0 to 7 and none (done or fail by cycle 20); macro bench
+       prints the code.
+   * - R5
+     - ss_cold with ready at 10 ns and a CLK rise 9.9 ns after PD falls: that edge is refused and the
+       read is valid near 33 to 36 ns; an edge inside the reset's recovery could half-take a write.
+     - high
+     - Superseded by S1: PD's fall starts the header at once, and the ready releases the control only
+       while CLK is high, so no edge meets a half-released reset.
+     - wake bench at every corner (a read on the first edge after PD falls, then a write and three
+       reads); powerup bench.
+   * - R6
+     - A corner where no code passes with margin-read on: the search fails, TRIM stays 7, and every
+       pattern read still passes, so good_reads would read 24.
+     - medium
+     - The sequencer counts reads only when done is 1, fail is 0 and TRIM equals fuse_code at cycle 24.
+     - sequencer self-check (threshold 7 and no passing code give 0).
+   * - R7
+     - The dependable phase of the macro bench writes with TIE 1 and BOTH 0, so one access device fights
+       both pull-ups of the pair.
+     - medium
+     - Block 1 is written in high-speed mode, idles one cycle while BOTH1 falls, then is read in
+       dependable mode.
+     - macro bench schedule; sequencer self-check (mode pins never move after an edge that samples CE
+       high).
+   * - R8
+     - Disturb at tt, 125 C, 1.62 V with a cell ratio of 2 and ties of twice the pull-down: the
+       dependable ratio comes to about 0.68.
+     - medium
+     - Cell ratio 2.67 and ties of four times the pull-down's W/L.
+     - disturb bench, 40 samples at the row's condition; rows dependable_ratio, dependable_upsets.
+   * - R9
+     - The macro bench at ss_cold costs 21 to 42 minutes, and a whole CI run 36 to 50 minutes.
+     - medium
+     - A 5-cycle macro run at ss_cold was timed first: 256 s with KLU and a 0.2 ns step, 121 s with
+       device bypass and reltol 2e-3 added. The macro-level decks use all four; faults sit on the margin
+       row.
+     - CPU time of each bench in the README, from the CI log.
+   * - S1
+     - A host that drives PD from a register on CLK drops it 0.3 ns after an edge; the next edge only
+       samples it and the read on the edge after is valid about 46 ns after PD fell.
+     - high
+     - PD's fall starts the header and the ready without waiting for CLK, and the ready releases the
+       control while CLK is high, so the next edge carries any access.
+     - wake bench, with PD from a kit flip-flop on CLK.
+   * - S2
+     - A high-speed write at edge 0, then CE and BOTH1 dropped 0.3 ns later: BOTH1 reaches the row
+       select unsampled and only one word line rises; TIE rising after a normal access joins the cells
+       during it.
+     - medium
+     - Mode pins change only after a CLK rise that sampled CE low, and are steady 10 ns before the next
+       access edge. A write with one word line was run at all five corners and still flipped both tied
+       cells within 1.1 ns, so the lost write does not occur here; a read joined mid-access still could.
+     - sequencer self-check; the macro bench drives the mode pins from the sequencer's registers.
+   * - S3
+     - The power-down flip-flop has no reset and powers up at random: holding 1 loses the trim search's
+       first write, holding 0 skips the control reset.
+     - high
+     - The power-down flip-flop is cleared whenever PD is low, and the host gives one CLK rise with PD
+       high and one with PD low before the first access; the macro bench starts with this sequence.
+     - powerup bench at every corner, from both states (awake with an access in flight, and powered
+       down with VDDP collapsed).
+   * - S4
+     - Binary-weighted parallel starving legs: the pulse varies as the inverse of the leg current, so
+       with code 0 under 60 mV the steps run from 10 to 240 mV and the guard step can be 24 mV.
+     - high
+     - Each trim bit has its own stages, weighted 1:2:4, so the delay is linear in code.
+     - chain bench at every corner: split at every code, step_min_mv and step_max_mv.
