@@ -5,9 +5,10 @@ ardpairsram whole macro at 50 MHz with the trim search cosimulated
 * Its outputs change 0.3 ns after each edge, as from host registers, and reach the pins through kit buffers.
 * Normal-mode reads at the searched code, margin-read off, are those of edges 31..34 and 39..42.
 
-* Device bypass skips the latent array between accesses and reltol 3e-3 trims the steps:
-* together they cut the run time of the whole macro by more than half.
-.option klu reltol=3e-3 bypass=1
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
+* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
+* 0.5 ps and its split by 4 mV.
+.option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
 
@@ -104,7 +105,7 @@ save xmacro.xarray.xc0.bl xmacro.xarray.xc0.blb xmacro.xarray.xc1.bl xmacro.xarr
 save xmacro.xarray.xc4.bl xmacro.xarray.xc4.blb xmacro.xarray.xc5.bl xmacro.xarray.xc5.blb xmacro.xarray.xc6.bl xmacro.xarray.xc6.blb xmacro.xarray.xc7.bl xmacro.xarray.xc7.blb
 save xmacro.xarray.xc8.bl xmacro.xarray.xc8.blb xmacro.xarray.xc9.bl xmacro.xarray.xc9.blb xmacro.xarray.xc10.bl xmacro.xarray.xc10.blb xmacro.xarray.xc11.bl xmacro.xarray.xc11.blb
 save xmacro.xarray.xc12.bl xmacro.xarray.xc12.blb xmacro.xarray.xc13.bl xmacro.xarray.xc13.blb xmacro.xarray.xc14.bl xmacro.xarray.xc14.blb xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
-tran 0.5n 1572n
+tran 0.2n 1572n
 
 let v_supply = 1e99
 meas tran v_supply find v(vdd) at=5n

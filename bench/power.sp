@@ -3,9 +3,10 @@ ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * at TRIM = 7, the longest word-line pulse. Inputs change 0.3 ns after an edge, as from a host register.
 * The macro has a supply of its own so that the host's buffers stay out of the figure.
 
-* Device bypass skips the latent array between accesses and reltol 3e-3 trims the steps:
-* together they cut the run time of the whole macro by more than half.
-.option klu reltol=3e-3 bypass=1
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
+* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
+* 0.5 ps and its split by 4 mV.
+.option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
 
@@ -59,7 +60,7 @@ cq15 q15 0 20f
 .control
 set num_threads=1
 save vmacro#branch high clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.5n 452n
+tran 0.2n 452n
 
 * SUPPLY
 let i_macro = 1e99

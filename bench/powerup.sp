@@ -5,9 +5,10 @@ ardpairsram first access after power-up, from either state of the power-down log
 * access in flight, state 1 starts powered down with VDDP collapsed.
 * Edge k of CLK is at 10 ns + 20 ns * k; PD comes from a host flip-flop, set at the start.
 
-* Device bypass skips the latent array between accesses and reltol 3e-3 trims the steps:
-* together they cut the run time of the whole macro by more than half.
-.option klu reltol=3e-3 bypass=1
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
+* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
+* 0.5 ps and its split by 4 mV.
+.option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
 .param state=0
@@ -63,7 +64,7 @@ save high xmacro.vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 foreach s 0 1
   alterparam state=$s
   reset
-  tran 0.5n 71n
+  tran 0.2n 71n
   let v_supply = 1e99
   meas tran v_supply find v(high) at=5n
   echo "rec v_supply_s{$s} $&v_supply"

@@ -3,9 +3,10 @@ ardpairsram retention current in power-down
 * so every tie has the full supply across it. CLK keeps running at 50 MHz. The current is averaged
 * over 100 ns once the collapsed periphery has settled, and every cell is read back at the end.
 
-* Device bypass skips the latent array between accesses and reltol 3e-3 trims the steps:
-* together they cut the run time of the whole macro by more than half.
-.option klu reltol=3e-3 bypass=1
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
+* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
+* 0.5 ps and its split by 4 mV.
+.option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
 .include bench/state_opposite.spice

@@ -25,15 +25,16 @@ CELLS["dec_nand3"] = ([("A", "in"), ("B", "in"), ("C", "in"), ("Y", "out"), ("VD
     ("M6", "p", "Y", "C", "VDDP", "VDDP", 0.84, 0.15, 1, "as M4"),
 ])
 
-CELLS["dec_or2"] = ([("A", "in"), ("B", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
-    ("M1", "n", "YB", "A", "VSS", "VSS", 0.42, 0.15, 1, "row select, static in an access"),
-    ("M2", "n", "YB", "B", "VSS", "VSS", 0.42, 0.15, 1, "as M1"),
-    ("M3", "p", "N1", "A", "VDDP", "VDDP", 1.68, 0.15, 1, "two in series"),
-    ("M4", "p", "YB", "B", "N1", "VDDP", 1.68, 0.15, 1, "as M3"),
-    ("M5", "n", "Y", "YB", "VSS", "VSS", 1, 0.15, 1, "8 drivers on a 25 um line"),
-    ("M6", "p", "Y", "YB", "VDDP", "VDDP", 2, 0.15, 1, "twice the n"),
+CELLS["dec_select"] = ([("A", "in"), ("BOTH", "in"), ("BLOCK", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
+    ("M1", "n", "YB", "A", "N1", "VSS", 0.84, 0.15, 1, "row select, static in an access"),
+    ("M2", "n", "YB", "BOTH", "N1", "VSS", 0.84, 0.15, 1, "as M1"),
+    ("M3", "n", "N1", "BLOCK", "VSS", "VSS", 0.84, 0.15, 1, "block: the idle block's lines stay low as A0 moves"),
+    ("M4", "p", "N2", "A", "VDDP", "VDDP", 1.68, 0.15, 1, "two in series"),
+    ("M5", "p", "YB", "BOTH", "N2", "VDDP", 1.68, 0.15, 1, "as M4"),
+    ("M6", "p", "YB", "BLOCK", "VDDP", "VDDP", 0.84, 0.15, 1, "block off"),
+    ("M7", "n", "Y", "YB", "VSS", "VSS", 1, 0.15, 1, "8 drivers on a 25 um line"),
+    ("M8", "p", "Y", "YB", "VDDP", "VDDP", 2, 0.15, 1, "twice the n"),
 ])
-
 CELLS["dec_wlen_input"] = ([("A", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
     ("M1", "n", "YB", "A", "VSS", "VSS", 1.26, 0.15, 1, "light load on the control's WLEN gate"),
     ("M2", "p", "YB", "A", "VDDP", "VDDP", 2.52, 0.15, 1, "twice the n"),
@@ -58,22 +59,22 @@ CELLS["dec_mux_replica"] = ([("DIRECT", "in"), ("OUT", "out"), ("VDDP", "io"), (
     ("M14", "n", "VSS", "OUT", "VSS", "VSS", 0.42, 0.15, 1, "as M13"),
 ])
 
-CELLS["dec_line_driver"] = ([("A", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
-    ("M1", "n", "YB", "A", "VSS", "VSS", 4, 0.15, 1, "fan-out 4"),
-    ("M2", "p", "YB", "A", "VDDP", "VDDP", 8, 0.15, 1, "twice the n"),
-    ("M3", "n", "Y", "YB", "VSS", "VSS", 16, 0.15, 1, "edges near 25 ps on the line: narrow pulses pass the pair gates"),
-    ("M4", "p", "Y", "YB", "VDDP", "VDDP", 32, 0.15, 1, "twice the n"),
+CELLS["dec_block_driver"] = ([("A", "in"), ("BLOCK", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
+    ("M1", "n", "YB", "A", "N1", "VSS", 4, 0.15, 1, "A next to the output: edges start at once"),
+    ("M2", "n", "N1", "BLOCK", "VSS", "VSS", 4, 0.15, 1, "block select, settled before WLEN"),
+    ("M3", "p", "YB", "A", "VDDP", "VDDP", 4, 0.15, 1, "rise as the stack's fall"),
+    ("M4", "p", "YB", "BLOCK", "VDDP", "VDDP", 2, 0.15, 1, "holds an idle block off"),
+    ("M5", "n", "Y", "YB", "VSS", "VSS", 8, 0.15, 1, "four pair gates on 25 um of met2: edges near 25 ps"),
+    ("M6", "p", "Y", "YB", "VDDP", "VDDP", 16, 0.15, 1, "twice the n"),
 ])
-
 CELLS["dec_pair_gate"] = ([("PAIR", "in"), ("EARLY", "in"), ("LATE", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
-    ("M1", "n", "Y", "EARLY", "N1", "VSS", 8, 0.15, 1, "EARLY next to the output: the pulse ends without charging N1"),
-    ("M2", "n", "N1", "LATE", "N2", "VSS", 8, 0.15, 1, "LATE starts the pulse"),
-    ("M3", "n", "N2", "PAIR", "VSS", "VSS", 8, 0.15, 1, "static pair select"),
-    ("M4", "p", "Y", "LATE", "VDDP", "VDDP", 6, 0.15, 1, "LATE p, as PAIR's"),
-    ("M5", "p", "Y", "EARLY", "VDDP", "VDDP", 8, 0.15, 1, "ends the pulse"),
-    ("M6", "p", "Y", "PAIR", "VDDP", "VDDP", 6, 0.15, 1, "static pair select"),
+    ("M1", "n", "Y", "EARLY", "N1", "VSS", 4, 0.15, 1, "EARLY next to the output: the pulse ends without charging N1"),
+    ("M2", "n", "N1", "LATE", "N2", "VSS", 4, 0.15, 1, "LATE starts the pulse; two drivers' inputs, 31 fF"),
+    ("M3", "n", "N2", "PAIR", "VSS", "VSS", 4, 0.15, 1, "static pair select"),
+    ("M4", "p", "Y", "LATE", "VDDP", "VDDP", 3, 0.15, 1, "LATE p, as PAIR's"),
+    ("M5", "p", "Y", "EARLY", "VDDP", "VDDP", 4, 0.15, 1, "ends the pulse"),
+    ("M6", "p", "Y", "PAIR", "VDDP", "VDDP", 3, 0.15, 1, "static pair select"),
 ])
-
 CELLS["dec_wl_driver"] = ([("PAIRB", "in"), ("SELECT", "in"), ("CLAMP", "in"), ("WL", "out"), ("VDDP", "io"), ("VSS", "io")], [
     ("M1", "n", "PAIR", "PAIRB", "VSS", "VSS", 4, 0.15, 1, "fan-out 3 into the NAND: passes short pulses"),
     ("M2", "p", "PAIR", "PAIRB", "VDDP", "VDDP", 8, 0.15, 1, "twice the n"),

@@ -81,7 +81,8 @@ held for the plan, with the fix that the design carries and the test or run that
      - medium
      - A 5-cycle macro run at ss_cold was timed first: 256 s with KLU and a 0.2 ns step, 121 s with
        device bypass and reltol 2e-3 added. The macro-level decks use all four; faults sit on the margin
-       row.
+       row. A macro-level run also holds about 4 GB, so ``make check`` caps signoff's run count at
+       what the free memory holds.
      - CPU time of each bench in the README, from the CI log.
    * - S1
      - A host that drives PD from a register on CLK drops it 0.3 ns after an edge; the next edge only
@@ -111,5 +112,9 @@ held for the plan, with the fix that the design carries and the test or run that
      - Binary-weighted parallel starving legs: the pulse varies as the inverse of the leg current, so
        with code 0 under 60 mV the steps run from 10 to 240 mV and the guard step can be 24 mV.
      - high
-     - Each trim bit has its own stages, weighted 1:2:4, so the delay is linear in code.
-     - chain bench at every corner: split at every code, step_min_mv and step_max_mv.
+     - Each trim bit has its own stages, weighted 1:2:4, so the chain delay is linear in code (about
+       80 ps a code at tt). The split is not: pulses under about 120 ps are lost in the pair gate and
+       the word-line driver, so code 0 gives no pulse and the first step is twice the others. Still
+       open, on the pending list.
+     - chain bench at every corner: split at every code; rows trim_code0, trim_step_min,
+       trim_step_max, wordline_off_at_sae.

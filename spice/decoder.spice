@@ -20,8 +20,14 @@ xlate0 wlen_buffered wlen_late0 VDDP VSS dec_mux_replica
 xlate1 wlen_late0 wlen_late1 VDDP VSS dec_mux_replica
 xlate2 wlen_late1 wlen_late2 VDDP VSS dec_mux_replica
 xlate3 wlen_late2 wlen_late VDDP VSS dec_mux_replica
-xearly wlen_buffered early_drive VDDP VSS dec_line_driver
-xlate wlen_late late_drive VDDP VSS dec_line_driver
+
+* BLOCK LINES
+* EARLY and LATE run in the addressed block only (A3), so an access switches four pair gates
+* on each, not eight. Both lines pass the same driver, which keeps their skew.
+xearly0 wlen_buffered a3c early0_drive VDDP VSS dec_block_driver
+xearly1 wlen_buffered a3t early1_drive VDDP VSS dec_block_driver
+xlate0_line wlen_late a3c late0_drive VDDP VSS dec_block_driver
+xlate1_line wlen_late a3t late1_drive VDDP VSS dec_block_driver
 
 * VERTICAL LINES
 * 50 um of met2 along 16 rows: 45 ohm, 7.5 fF, as a pi
@@ -49,19 +55,27 @@ ca3t_far a3t VSS 3.75f
 ra3c a3c_drive a3c 45
 ca3c_near a3c_drive VSS 3.75f
 ca3c_far a3c VSS 3.75f
-rearly early_drive early 45
-cearly_near early_drive VSS 3.75f
-cearly_far early VSS 3.75f
-rlate late_drive late 45
-clate_near late_drive VSS 3.75f
-clate_far late VSS 3.75f
+* 25 um of met2 along a block's 8 rows: 22 ohm, 4 fF, as a pi
+rearly0 early0_drive early0 22
+cearly0_near early0_drive VSS 2f
+cearly0_far early0 VSS 2f
+rearly1 early1_drive early1 22
+cearly1_near early1_drive VSS 2f
+cearly1_far early1 VSS 2f
+rlate0 late0_drive late0 22
+clate0_near late0_drive VSS 2f
+clate0_far late0 VSS 2f
+rlate1 late1_drive late1 22
+clate1_near late1_drive VSS 2f
+clate1_far late1 VSS 2f
 
 * ROW SELECT
-* one pair of lines per block, each 25 um of met2 over its 8 rows
-xeven0 a0c BOTH0 even0_drive VDDP VSS dec_or2
-xodd0 a0t BOTH0 odd0_drive VDDP VSS dec_or2
-xeven1 a0c BOTH1 even1_drive VDDP VSS dec_or2
-xodd1 a0t BOTH1 odd1_drive VDDP VSS dec_or2
+* one pair of lines per block, each 25 um of met2 over its 8 rows; only the addressed block's
+* lines follow A0, since each carries 8 driver gates
+xeven0 a0c BOTH0 a3c even0_drive VDDP VSS dec_select
+xodd0 a0t BOTH0 a3c odd0_drive VDDP VSS dec_select
+xeven1 a0c BOTH1 a3t even1_drive VDDP VSS dec_select
+xodd1 a0t BOTH1 a3t odd1_drive VDDP VSS dec_select
 reven0 even0_drive even0 22
 ceven0 even0 VSS 4f
 rodd0 odd0_drive odd0 22
@@ -89,14 +103,14 @@ xline4 preb4 pair4 VDDP VSS dec_inv
 xline5 preb5 pair5 VDDP VSS dec_inv
 xline6 preb6 pair6 VDDP VSS dec_inv
 xline7 preb7 pair7 VDDP VSS dec_inv
-xgate0 pair0 early late pairb0 VDDP VSS dec_pair_gate
-xgate1 pair1 early late pairb1 VDDP VSS dec_pair_gate
-xgate2 pair2 early late pairb2 VDDP VSS dec_pair_gate
-xgate3 pair3 early late pairb3 VDDP VSS dec_pair_gate
-xgate4 pair4 early late pairb4 VDDP VSS dec_pair_gate
-xgate5 pair5 early late pairb5 VDDP VSS dec_pair_gate
-xgate6 pair6 early late pairb6 VDDP VSS dec_pair_gate
-xgate7 pair7 early late pairb7 VDDP VSS dec_pair_gate
+xgate0 pair0 early0 late0 pairb0 VDDP VSS dec_pair_gate
+xgate1 pair1 early0 late0 pairb1 VDDP VSS dec_pair_gate
+xgate2 pair2 early0 late0 pairb2 VDDP VSS dec_pair_gate
+xgate3 pair3 early0 late0 pairb3 VDDP VSS dec_pair_gate
+xgate4 pair4 early1 late1 pairb4 VDDP VSS dec_pair_gate
+xgate5 pair5 early1 late1 pairb5 VDDP VSS dec_pair_gate
+xgate6 pair6 early1 late1 pairb6 VDDP VSS dec_pair_gate
+xgate7 pair7 early1 late1 pairb7 VDDP VSS dec_pair_gate
 
 * WORD-LINE DRIVERS
 * the two drivers of a pair are identical and sit on one pairb net

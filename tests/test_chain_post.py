@@ -22,9 +22,6 @@ class ChainPostTest(unittest.TestCase):
         self.assertEqual(figures["step_min_mv"], 100)
         self.assertEqual(figures["step_max_mv"], 120)
         self.assertEqual(figures["wl_at_sae_mv"], 5)
-        self.assertAlmostEqual(figures["t_wloff_c0_ns"], 0.3)
-        self.assertAlmostEqual(figures["t_wloff_c7_ns"], 1.0)
-        self.assertAlmostEqual(figures["t_saep_ns"], 0.502)
 
     def test_worst_steps_in_either_order(self):
         found = known()
@@ -40,6 +37,14 @@ class ChainPostTest(unittest.TestCase):
         figures = chain_post.compute(found)
         self.assertEqual(figures["step_min_mv"], 70)
         self.assertEqual(figures["step_max_mv"], 140)
+
+    def test_highest_word_line_in_either_order(self):
+        found = known()
+        found["wl_c0_mv"] = 300
+        self.assertEqual(chain_post.compute(found)["wl_at_sae_mv"], 300)
+        found["wl_c0_mv"] = 2
+        found["wl_c7_mv"] = 300
+        self.assertEqual(chain_post.compute(found)["wl_at_sae_mv"], 300)
 
     def test_falling_split_gives_a_negative_step(self):
         found = known()

@@ -1,48 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {typed out by cells/typeset.py from its table; edit the table, not this file} 0 -120 0 0 0.3 0.3 {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=B}
-C {devices/opin.sym} 0 80 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VDDP}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l_M1_t lab=YB}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l_M1_g lab=A}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l_M1_u lab=VSS}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l_M1_b lab=VSS}
-T {row select, static in an access} 230 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 70 0 1 {name=l_M2_t lab=YB}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l_M2_g lab=B}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l_M2_u lab=VSS}
-C {devices/lab_pin.sym} 540 100 0 1 {name=l_M2_b lab=VSS}
-T {as M1} 550 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 70 0 1 {name=l_M3_t lab=VDDP}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l_M3_g lab=A}
-C {devices/lab_pin.sym} 860 130 0 1 {name=l_M3_u lab=N1}
-C {devices/lab_pin.sym} 860 100 0 1 {name=l_M3_b lab=VDDP}
-T {two in series} 870 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 100 0 0 {name=M4 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 70 0 1 {name=l_M4_t lab=N1}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l_M4_g lab=B}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l_M4_u lab=YB}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_M4_b lab=VDDP}
-T {as M3} 1190 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l_M5_t lab=Y}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l_M5_g lab=YB}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l_M5_u lab=VSS}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l_M5_b lab=VSS}
-T {8 drivers on a 25 um line} 230 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 300 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l_M6_t lab=VDDP}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l_M6_g lab=YB}
-C {devices/lab_pin.sym} 540 330 0 1 {name=l_M6_u lab=Y}
-C {devices/lab_pin.sym} 540 300 0 1 {name=l_M6_b lab=VDDP}
-T {twice the n} 550 340 0 0 0.15 0.15 {}
