@@ -96,8 +96,10 @@ bench reads row 0 at each code through the real control and decoder. Attempts, a
    on the LATE line: steps 124 to 151 mV at tt, 90 to 184 mV over four corners, and code 0 from 25
    to 155 mV. Not better over the corners, and it was dropped for attempt 1's chain.
 3. With the block-gated lines and smaller pair gates of the power work, code 0 gives no pulse at
-   all and the first step is 253 mV, while the later bit-0 steps stay near 120 mV: the shortest
+   tt and the first step is 254 mV, while the later bit-0 steps stay near 120 mV: the shortest
    pulses are lost in the pair gate and the driver, so the split is not linear in code near code 0.
+   Over the corners (CI run of the chain bench): code 0 from none (tt, ff_hot, fs_hot) to 293 mV
+   (sf_cold), steps from 80 mV (fs_hot) to 254 mV (tt).
 
 A run of the chain deck with the inner nets probed (tt, attempt 3) shows why. The chain adds 80 ps
 a code (294 ps at code 0, 857 ps at code 7), and the bitline splits at about 1.6 mV/ps, a cell

@@ -21,7 +21,58 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: transistor-level netlists of each block, with estimated
+wire loads and no extracted layout. None comes from a model. The run is `.ci/run` on a clean clone of
+commit 9c2cb2b (2026-12-24). The table is typed out by `bench/results_table.py` from that run's
+`values.csv` (CI now prints it at the end of its output); each cell is the worst value at that corner,
+or the range where a row has two bounds. The dependable rows are the worst of 40 mismatch samples at
+tt, 125 C and 1.62 V. In that run the row wordline_off_at_sae was refused by signoff's unit check (a
+fraction of a millivolt against 300 mV) before the bench was given `as_printed`; its values are the
+chain runs' own printed figures.
+
+| row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | from |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic |
+| function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic |
+| read_access | <= 6 | ns | 2.129 | 3.104 | 1.666 | 2.762 | 2.61 | schematic |
+| bitline_split | >= 100 | mV | 386.14 | 314.31 | 341.65 | 219.67 | 472.68 | schematic |
+| highspeed_ratio | <= 0.65 |  | 0.582808 | 0.573047 | 0.593745 | 0.557861 | 0.602362 | schematic |
+| dependable_ratio | <= 0.7 |  | 0.63815 |  |  |  |  | schematic |
+| dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic |
+| wake | <= 30 | ns | 22.5963 | 23.7655 | 21.9641 | 23.1391 | 23.1331 | schematic |
+| retention_current | <= 15 | uA |  |  | 1.58107 |  |  | schematic |
+| supply_current | <= 250 | uA | 258.065 |  |  |  |  | schematic |
+| margin_offset | >= 60 and <= 90 | mV | 79.238 | 77.627 | 76.505 | 70.384 | 71.674 | schematic |
+| model_agreement | <= 15 | % | no value | no value | no value | no value | no value | not run |
+| model_read_access | <= 6 | ns | no value | no value | no value | no value | no value | not run |
+| trim_bench | <= 0 |  | no value |  |  |  |  | not run |
+| trim_cases | >= 9 |  | no value |  |  |  |  | not run |
+| reset_test | <= 0 |  | no value |  |  |  |  | not run |
+| flow_violations | <= 0 |  | no value |  |  |  |  | not run |
+| flow_setup_slow | >= 0 | ns | no value |  |  |  |  | not run |
+| flow_hold_slow | >= 0 | ns | no value |  |  |  |  | not run |
+| flow_setup_fast | >= 0 | ns | no value |  |  |  |  | not run |
+| flow_hold_fast | >= 0 | ns | no value |  |  |  |  | not run |
+| wake_later_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| power_reads | <= 0 | bits | 0 |  |  |  |  | schematic |
+| retention_data | <= 0 | cells |  |  | 0 |  |  | schematic |
+| powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |
+| wordline_edge | <= 40 | ps | 26.03 | 32.66 | 25.9 | 33.04 | 31.01 | schematic |
+| pair_skew | <= 5 | ps | 0 | 0 | 0 | 0 | 0 | schematic |
+| trim_code0 | <= 60 | mV | 0.204255 | 173.118 | 0.108579 | 0.00880063 | 293.353 | schematic |
+| trim_step_min | >= 80 | mV | 105.808 | 97.852 | 119.277 | 80.124 | 110.68 | schematic |
+| trim_step_max | <= 150 | mV | 253.917 | 140.15 | 206.532 | 130.184 | 184.711 | schematic |
+| wordline_off_at_sae | <= 300 | mV | -0.0723 | 0.0421 | 0.341 | 0.233 | 0.0815 | schematic (from the chain runs' logs; see below) |
+
+The trim search settled on code 2 at tt, ff_hot and fs_hot, and on code 1 at ss_cold and sf_cold.
+
+Unmet and on the pending list: supply_current (258.1 uA at tt, after three attempts), trim_code0
+and trim_step_max (the analysis is in Design failures, "Trim steps outside the budget"). The rows with no value are not built yet
+(the model, the trim bench, the reset test and the flow), and are on the pending list too.
+
+Stretch rows, which gate nothing: read_access_4ns met (3.104 ns at ss_cold); dependable_ratio_60
+missed (0.638, 14 of 40 samples over 0.60); sense_offset_sigma 9.68 mV over 40 samples at tt;
+column_area not measured, as the column has no layout yet.
 
 ## Running it
 
@@ -31,7 +82,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
     .ci/run        # what CI runs: packages, build, unit and logic tests, then `make check`
 
 `make check` builds everything from source, runs the Python and Verilator tests, and then
-`signoff run signoff/ardpairsram.toml`, whole. `.ci/run` prints `signoff/pending` at the end.
+`signoff run signoff/ardpairsram.toml`, whole. A run of the whole macro holds about 4 GB, so
+`make check` lets signoff start only as many runs at once as the free memory holds at 5 GB each
+(`SIGNOFF_JOBS`). `.ci/run` then prints the run time of each bench and `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
 with its Verilator code model, xschem, Verilator and the SKY130 PDK under `PDK_ROOT`. Only a run whose
@@ -99,4 +152,20 @@ that vlnggen lists them, which `make cosim` checks.
 
 ## CPU time
 
-CPU_TABLE
+From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
+ngspice run, from its deck's start to its log's last line. Each run is one ngspice thread on a core
+of its own (four at a time, capped by memory, on 8 cores), and in a timed run at tt its wall-clock
+and CPU times agreed to 0.1 s in 357 s. The whole CI run took 67 minutes of wall-clock time and 234
+minutes of CPU time.
+
+| bench | runs | total, min | longest run, min | longest at |
+|---|---|---|---|---|
+| bitline | 5 | 16.3 | 5.1 | sf_cold |
+| chain | 5 | 26.0 | 10.6 | sf_cold |
+| disturb | 40 | 14.5 | 0.5 | tt_temp_125_vdd_1.62_sample_11 |
+| macro | 5 | 121.6 | 26.4 | sf_cold |
+| margin | 45 | 27.5 | 0.8 | tt_sample_8 |
+| power | 1 | 5.3 | 5.3 | tt |
+| powerup | 5 | 8.4 | 2.2 | sf_cold |
+| retention | 1 | 1.5 | 1.5 | ff_hot |
+| wake | 5 | 11.1 | 2.8 | sf_cold |
