@@ -23,12 +23,10 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 Every figure below is from the schematic: transistor-level netlists of each block, with estimated
 wire loads and no extracted layout. None comes from a model. The run is `.ci/run` on a clean clone of
-commit 9c2cb2b (2026-12-24). The table is typed out by `bench/results_table.py` from that run's
-`values.csv` (CI now prints it at the end of its output); each cell is the worst value at that corner,
+commit d897649 (2026-12-24), whose output ends with this table, typed out by
+`bench/results_table.py` from signoff's `values.csv`; each cell is the worst value at that corner,
 or the range where a row has two bounds. The dependable rows are the worst of 40 mismatch samples at
-tt, 125 C and 1.62 V. In that run the row wordline_off_at_sae was refused by signoff's unit check (a
-fraction of a millivolt against 300 mV) before the bench was given `as_printed`; its values are the
-chain runs' own printed figures.
+tt, 125 C and 1.62 V.
 
 | row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -62,13 +60,14 @@ chain runs' own printed figures.
 | trim_code0 | <= 60 | mV | 0.204255 | 173.118 | 0.108579 | 0.00880063 | 293.353 | schematic |
 | trim_step_min | >= 80 | mV | 105.808 | 97.852 | 119.277 | 80.124 | 110.68 | schematic |
 | trim_step_max | <= 150 | mV | 253.917 | 140.15 | 206.532 | 130.184 | 184.711 | schematic |
-| wordline_off_at_sae | <= 300 | mV | -0.0723 | 0.0421 | 0.341 | 0.233 | 0.0815 | schematic (from the chain runs' logs; see below) |
+| wordline_off_at_sae | <= 300 | mV | -0.0722516 | 0.0420812 | 0.341164 | 0.233245 | 0.0815392 | schematic |
 
 The trim search settled on code 2 at tt, ff_hot and fs_hot, and on code 1 at ss_cold and sf_cold.
 
 Unmet and on the pending list: supply_current (258.1 uA at tt, after three attempts), trim_code0
-and trim_step_max (the analysis is in Design failures, "Trim steps outside the budget"). The rows with no value are not built yet
-(the model, the trim bench, the reset test and the flow), and are on the pending list too.
+and trim_step_max (the analysis is in Design failures, "Trim steps outside the budget"). The rows
+with no value are not built yet (the model, the trim bench, the reset test and the flow), and are
+on the pending list too.
 
 Stretch rows, which gate nothing: read_access_4ns met (3.104 ns at ss_cold); dependable_ratio_60
 missed (0.638, 14 of 40 samples over 0.60); sense_offset_sigma 9.68 mV over 40 samples at tt;
@@ -155,17 +154,18 @@ that vlnggen lists them, which `make cosim` checks.
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
 ngspice run, from its deck's start to its log's last line. Each run is one ngspice thread on a core
 of its own (four at a time, capped by memory, on 8 cores), and in a timed run at tt its wall-clock
-and CPU times agreed to 0.1 s in 357 s. The whole CI run took 67 minutes of wall-clock time and 234
-minutes of CPU time.
+and CPU times agreed to 0.1 s in 357 s. The whole CI run took 68 minutes of wall-clock time and 238
+minutes of CPU time. The longest run, the macro at ss_cold, took 28.6 minutes, close to the 30
+minutes that a run may take; in the run before it took 25.8 minutes.
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| bitline | 5 | 16.3 | 5.1 | sf_cold |
-| chain | 5 | 26.0 | 10.6 | sf_cold |
-| disturb | 40 | 14.5 | 0.5 | tt_temp_125_vdd_1.62_sample_11 |
-| macro | 5 | 121.6 | 26.4 | sf_cold |
-| margin | 45 | 27.5 | 0.8 | tt_sample_8 |
-| power | 1 | 5.3 | 5.3 | tt |
-| powerup | 5 | 8.4 | 2.2 | sf_cold |
-| retention | 1 | 1.5 | 1.5 | ff_hot |
-| wake | 5 | 11.1 | 2.8 | sf_cold |
+| bitline | 5 | 18.2 | 5.5 | sf_cold |
+| chain | 5 | 23.4 | 10.0 | sf_cold |
+| disturb | 40 | 14.4 | 0.6 | tt_temp_125_vdd_1.62_sample_14 |
+| macro | 5 | 132.3 | 28.6 | ss_cold |
+| margin | 45 | 24.8 | 0.7 | tt_sample_14 |
+| power | 1 | 4.5 | 4.5 | tt |
+| powerup | 5 | 6.7 | 1.7 | sf_cold |
+| retention | 1 | 1.3 | 1.3 | ff_hot |
+| wake | 5 | 10.2 | 2.8 | sf_cold |
