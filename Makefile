@@ -23,7 +23,7 @@ build/xschem/%.spice: cells/%.sch
 unit:
 	$(PYTHON) -m unittest discover -s tests
 
-# A macro-level ngspice run holds about 4 GB: the kit's continuous models give every device its
+# A macro-level ngspice run holds 3 to 4 GB: the kit's continuous models give every device its
 # own copy of the binned model cards. signoff starts one run a core, so the run count is capped
 # at what the free memory holds, 5 GB a run.
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable:/ {n = int($$2 / (5 * 1024 * 1024)); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)

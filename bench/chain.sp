@@ -1,7 +1,8 @@
 ardpairsram chain: frozen bitline split at each trim code, far column
 
-* Device bypass and reltol 2e-3 as in the other macro-level decks. With the default trtol those
-* let the time step run long across the chain's slow edges, and WLOFF came out 60 ps late at tt.
+* Device bypass and reltol 2e-3 as in the other macro-level decks, with trtol=1: in runs of an
+* earlier chain at tt, reltol 2e-3 with the default trtol put WLOFF at code 0 68 ps late against
+* reltol 1e-4, and trtol=1 brought it within 3 ps.
 .option klu reltol=2e-3 bypass=1 trtol=1
 .include spice/array.spice
 

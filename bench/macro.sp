@@ -5,9 +5,9 @@ ardpairsram whole macro at 50 MHz with the trim search cosimulated
 * Its outputs change 0.3 ns after each edge, as from host registers, and reach the pins through kit buffers.
 * Normal-mode reads at the searched code, margin-read off, are those of edges 31..34 and 39..42.
 
-* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
-* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
-* 0.5 ps and its split by 4 mV.
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
+* 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
+* step) moved a read's chain delay by 0.5 ps and its split by 4 mV.
 .option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice

@@ -3,9 +3,9 @@ ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * at TRIM = 7, the longest word-line pulse. Inputs change 0.3 ns after an edge, as from a host register.
 * The macro has a supply of its own so that the host's buffers stay out of the figure.
 
-* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
-* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
-* 0.5 ps and its split by 4 mV.
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
+* 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
+* step) moved a read's chain delay by 0.5 ps and its split by 4 mV.
 .option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice

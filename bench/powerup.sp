@@ -5,9 +5,9 @@ ardpairsram first access after power-up, from either state of the power-down log
 * access in flight, state 1 starts powered down with VDDP collapsed.
 * Edge k of CLK is at 10 ns + 20 ns * k; PD comes from a host flip-flop, set at the start.
 
-* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
-* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
-* 0.5 ps and its split by 4 mV.
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
+* 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
+* step) moved a read's chain delay by 0.5 ps and its split by 4 mV.
 .option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice

@@ -3,9 +3,9 @@ ardpairsram wake-up from power-down to the first correct read
 * holding the checker pattern, at TRIM = 7. PD comes from a host flip-flop on CLK, so it falls just after edge 0, and
 * edge 1 reads retained row 5. Edge 2 writes row 6, edges 3..5 read rows 6, 8 and 13.
 
-* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps, which
-* halves the run. Against a reference run (reltol 1e-3, 50 ps step) a read's chain delay moved by
-* 0.5 ps and its split by 4 mV.
+* Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
+* 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
+* step) moved a read's chain delay by 0.5 ps and its split by 4 mV.
 .option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice

@@ -81,7 +81,7 @@ held for the plan, with the fix that the design carries and the test or run that
      - medium
      - A 5-cycle macro run at ss_cold was timed first: 256 s with KLU and a 0.2 ns step, 121 s with
        device bypass and reltol 2e-3 added. The macro-level decks use all four; faults sit on the margin
-       row. A macro-level run also holds about 4 GB, so ``make check`` caps signoff's run count at
+       row. A macro-level run also holds 3 to 4 GB, so ``make check`` caps signoff's run count at
        what the free memory holds.
      - CPU time of each bench in the README, from the CI log.
    * - S1

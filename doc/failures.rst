@@ -115,5 +115,5 @@ Macro-level runs killed for memory
 
 In CI the whole-macro run ended with exit code -9 after 15 minutes. The kernel had killed it: the
 kit's continuous models give every device its own copy of the binned model cards, so a run of the
-whole macro holds about 4 GB and takes about 5 minutes to set up, and signoff started one run a
-core. Fix: ``make check`` caps signoff's run count at the free memory over 5 GB.
+whole macro holds 3 to 4 GB (3.1 GB seen in CI, 4.1 GB at most in a timed run at tt), and signoff
+started one run a core. Fix: ``make check`` caps signoff's run count at the free memory over 5 GB.

@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
     .ci/run        # what CI runs: packages, build, unit and logic tests, then `make check`
 
 `make check` builds everything from source, runs the Python and Verilator tests, and then
-`signoff run signoff/ardpairsram.toml`, whole. A run of the whole macro holds about 4 GB, so
+`signoff run signoff/ardpairsram.toml`, whole. A run of the whole macro holds 3 to 4 GB, so
 `make check` lets signoff start only as many runs at once as the free memory holds at 5 GB each
 (`SIGNOFF_JOBS`). `.ci/run` then prints the run time of each bench and `signoff/pending`.
 
