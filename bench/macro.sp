@@ -1,9 +1,10 @@
 ardpairsram whole macro at 50 MHz with the trim search cosimulated
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer (bench/macro_sequencer.sv, with rtl/trim_search.sv
-* inside, built by `make cosim`) powers the macro down at edge 0, wakes it, runs the trim search over edges
-* 2..25, then writes and reads the checker pattern in normal, high-speed and dependable modes up to edge 78.
-* Its outputs change 0.3 ns after each edge, as from host registers, and reach the pins through kit buffers.
-* Normal-mode reads at the searched code, margin-read off, are those of edges 31..34 and 39..42.
+* inside, built by `make cosim`) powers the macro down at edge 0, wakes it, runs the trim search from edge 2,
+* then, from the edge after the search is seen done, writes and reads the checker pattern in normal,
+* high-speed and dependable modes (schedule steps 0..47). Its outputs change 0.3 ns after each edge, as from
+* host registers, and reach the pins through kit buffers. Normal-mode reads at the searched code,
+* margin-read off, are steps 5..8 and 13..16. The run stops one edge after the last read is sampled.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -12,137 +13,88 @@ ardpairsram whole macro at 50 MHz with the trim search cosimulated
 .include spice/array.spice
 .include spice/ardpairsram.spice
 
-vhost vdd 0 {vdd}
-vmacro vmac 0 {vdd}
-
-* CLOCK
-vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-xbclk clk0 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-
-* SEQUENCER
-aclock [clk] [dclk] clock_bridge
-aqhigh [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+ [dqh15 dqh14 dqh13 dqh12 dqh11 dqh10 dqh9 dqh8 dqh7 dqh6 dqh5 dqh4 dqh3 dqh2 dqh1 dqh0] high_bridge
-aqlow [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+ [dql15 dql14 dql13 dql12 dql11 dql10 dql9 dql8 dql7 dql6 dql5 dql4 dql3 dql2 dql1 dql0] low_bridge
-asequencer [dclk dqh15 dqh14 dqh13 dqh12 dqh11 dqh10 dqh9 dqh8 dqh7 dqh6 dqh5 dqh4 dqh3 dqh2 dqh1 dqh0
-+ dql15 dql14 dql13 dql12 dql11 dql10 dql9 dql8 dql7 dql6 dql5 dql4 dql3 dql2 dql1 dql0]
-+ [ddone dfail dfuse2 dfuse1 dfuse0 dgood4 dgood3 dgood2 dgood1 dgood0
-+ dpd dce dwe da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
-+ dmr dtrim2 dtrim1 dtrim0 dtie0 dboth0 dtie1 dboth1] sequencer
-adrive [dpd dce dwe da3 da2 da1 da0 dd15 dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0
-+ dmr dtrim2 dtrim1 dtrim0 dtie0 dboth0 dtie1 dboth1]
-+ [hpd hce hwe ha3 ha2 ha1 ha0 hd15 hd14 hd13 hd12 hd11 hd10 hd9 hd8 hd7 hd6 hd5 hd4 hd3 hd2 hd1 hd0
-+ hmr htrim2 htrim1 htrim0 htie0 hboth0 htie1 hboth1] drive_bridge
-astatus [ddone dfail dfuse2 dfuse1 dfuse0 dgood4 dgood3 dgood2 dgood1 dgood0]
-+ [done fail fuse2 fuse1 fuse0 good4 good3 good2 good1 good0] drive_bridge
-.model clock_bridge adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1p fall_delay=1p)
-.model high_bridge adc_bridge(in_low={0.7*vdd-1m} in_high={0.7*vdd+1m} rise_delay=1p fall_delay=1p)
-.model low_bridge adc_bridge(in_low={0.3*vdd-1m} in_high={0.3*vdd+1m} rise_delay=1p fall_delay=1p)
+* HOST AND SEQUENCER
+.include bench/host.spice
 .model sequencer d_cosim(simulation="$ROOT/build/cosim/macro_cosim.so" delay=1p)
-.model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
-
-* HOST BUFFERS
-xbpd hpd 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
-xbce hce 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
-xbwe hwe 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
-xba0 ha0 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
-xba1 ha1 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_2
-xba2 ha2 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
-xba3 ha3 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
-xbd0 hd0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
-xbd1 hd1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
-xbd2 hd2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
-xbd3 hd3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
-xbd4 hd4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
-xbd5 hd5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
-xbd6 hd6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
-xbd7 hd7 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_2
-xbd8 hd8 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_2
-xbd9 hd9 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
-xbd10 hd10 0 0 vdd vdd d10 sky130_fd_sc_hd__buf_2
-xbd11 hd11 0 0 vdd vdd d11 sky130_fd_sc_hd__buf_2
-xbd12 hd12 0 0 vdd vdd d12 sky130_fd_sc_hd__buf_2
-xbd13 hd13 0 0 vdd vdd d13 sky130_fd_sc_hd__buf_2
-xbd14 hd14 0 0 vdd vdd d14 sky130_fd_sc_hd__buf_2
-xbd15 hd15 0 0 vdd vdd d15 sky130_fd_sc_hd__buf_2
-xbmr hmr 0 0 vdd vdd mr sky130_fd_sc_hd__buf_2
-xbt0 htrim0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
-xbt1 htrim1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
-xbt2 htrim2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
-xbtie0 htie0 0 0 vdd vdd tie0 sky130_fd_sc_hd__buf_2
-xbboth0 hboth0 0 0 vdd vdd both0 sky130_fd_sc_hd__buf_2
-xbtie1 htie1 0 0 vdd vdd tie1 sky130_fd_sc_hd__buf_2
-xbboth1 hboth1 0 0 vdd vdd both1 sky130_fd_sc_hd__buf_2
-
-* MACRO
-xmacro clk ce we a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ trim0 trim1 trim2 mr tie0 both0 tie1 both1 pd vmac 0 ardpairsram
-cq0 q0 0 20f
-cq1 q1 0 20f
-cq2 q2 0 20f
-cq3 q3 0 20f
-cq4 q4 0 20f
-cq5 q5 0 20f
-cq6 q6 0 20f
-cq7 q7 0 20f
-cq8 q8 0 20f
-cq9 q9 0 20f
-cq10 q10 0 20f
-cq11 q11 0 20f
-cq12 q12 0 20f
-cq13 q13 0 20f
-cq14 q14 0 20f
-cq15 q15 0 20f
 
 .control
 set num_threads=1
 save vdd clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xmacro.sae
-save done fail fuse2 fuse1 fuse0 good4 good3 good2 good1 good0
+save xmacro.xdecoder.even1 xmacro.xdecoder.odd1 xmacro.xdecoder.pair4 xmacro.wl8
+save finished started done fail fuse2 fuse1 fuse0 good4 good3 good2 good1 good0
 save xmacro.xarray.xc0.bl xmacro.xarray.xc0.blb xmacro.xarray.xc1.bl xmacro.xarray.xc1.blb xmacro.xarray.xc2.bl xmacro.xarray.xc2.blb xmacro.xarray.xc3.bl xmacro.xarray.xc3.blb
 save xmacro.xarray.xc4.bl xmacro.xarray.xc4.blb xmacro.xarray.xc5.bl xmacro.xarray.xc5.blb xmacro.xarray.xc6.bl xmacro.xarray.xc6.blb xmacro.xarray.xc7.bl xmacro.xarray.xc7.blb
 save xmacro.xarray.xc8.bl xmacro.xarray.xc8.blb xmacro.xarray.xc9.bl xmacro.xarray.xc9.blb xmacro.xarray.xc10.bl xmacro.xarray.xc10.blb xmacro.xarray.xc11.bl xmacro.xarray.xc11.blb
 save xmacro.xarray.xc12.bl xmacro.xarray.xc12.blb xmacro.xarray.xc13.bl xmacro.xarray.xc13.blb xmacro.xarray.xc14.bl xmacro.xarray.xc14.blb xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
-tran 0.2n 1572n
+* The schedule ends by edge 71 even after a failed search.
+stop when v(finished) > 0.6
+tran 0.2n 1440n
 
 let v_supply = 1e99
 meas tran v_supply find v(vdd) at=5n
 echo "rec v_supply $&v_supply"
 let half = v_supply/2
+let t_end = time[length(time) - 1]
+let stopped = t_end lt 1440n
+echo "rec stopped $&stopped"
+echo "rec t_end $&t_end"
 
 * SEQUENCER STATUS AT THE END
 foreach node done fail fuse2 fuse1 fuse0 good4 good3 good2 good1 good0
   let level = 1e99
-  meas tran level find v($node) at=1571.5n
+  meas tran level find v($node) at=$&t_end
   echo "rec $node $&level"
 end
 
+* FIRST EDGE OF THE SCHEDULE
+let t_started = 1e99
+meas tran t_started when v(started)=$&half rise=1
+let first = floor((t_started - 10n) / 20n) + 1
+echo "rec first_edge $&first"
+
 * NORMAL-MODE READS
 * CLK edge, each Q bit's first crossing after it, and both bitlines of every column at SAE's rise.
-foreach k 31 32 33 34 39 40 41 42
-  let rising = $k + 1
+foreach s 5 6 7 8 13 14 15 16
+  let k = first + $s
+  let rising = k + 1
   let t_edge = 1e99
   meas tran t_edge when v(clk)=$&half rise=$&rising
-  echo "rec t_edge_e{$k} $&t_edge"
+  echo "rec t_edge_s{$s} $&t_edge"
   let t_stop = t_edge + 19n
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let t_q = 1e99
     meas tran t_q when v(q$b)=$&half cross=1 from=$&t_edge to=$&t_stop
-    echo "rec t_q_e{$k}_b{$b} $&t_q"
+    echo "rec t_q_s{$s}_b{$b} $&t_q"
   end
   let t_sae = 1e99
   meas tran t_sae when v(xmacro.sae)=$&half rise=1 from=$&t_edge to=$&t_stop
-  echo "rec t_sae_e{$k} $&t_sae"
+  echo "rec t_sae_s{$s} $&t_sae"
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bl = 1e99
     meas tran bl find v(xmacro.xarray.xc{$c}.bl) at=$&t_sae
-    echo "rec bl_e{$k}_c{$c} $&bl"
+    echo "rec bl_s{$s}_c{$c} $&bl"
     let blb = 1e99
     meas tran blb find v(xmacro.xarray.xc{$c}.blb) at=$&t_sae
-    echo "rec blb_e{$k}_c{$c} $&blb"
+    echo "rec blb_s{$s}_c{$c} $&blb"
   end
 end
+
+* BLOCK CHANGE
+* Step 17 is the first access of block 1 after block 0. Its row selects (both, in high-speed mode)
+* and its pair line at the far driver against the word line's start.
+let rising = first + 18
+let t_edge = 1e99
+meas tran t_edge when v(clk)=$&half rise=$&rising
+let t_stop = t_edge + 19n
+let settled = 0.9 * v_supply
+let started = 0.1 * v_supply
+foreach line even1 odd1 pair4
+  let t_line = 1e99
+  meas tran t_line when v(xmacro.xdecoder.$line)=$&settled rise=1 from=$&t_edge to=$&t_stop
+  echo "rec t_{$line}_settled $&t_line"
+end
+let t_word = 1e99
+meas tran t_word when v(xmacro.wl8)=$&started rise=1 from=$&t_edge to=$&t_stop
+echo "rec t_wl8_rise $&t_word"
 .endc
 .end

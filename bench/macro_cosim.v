@@ -4,10 +4,12 @@
 // The co-simulation shim addresses at most 32 bits a port, and the generated
 // library lists ports by width class (8, 16, 32 bits). Ports are split where
 // they must be and declared in that order, which the build checks.
-module macro_cosim (
+module macro_cosim #(
+    parameter bit SUPPLY_RUN = 1'b0
+) (
     input  wire        clk,
     input  wire [31:0] q_levels,  // {qh, ql}
-    output wire [9:0]  status,    // {done, fail, fuse_code, good_reads}
+    output wire [11:0] status,    // {finished, started, done, fail, fuse_code, good_reads}
     output wire [30:0] pins       // {pd, ce, we, a, d, mr, trim, tie0, both0, tie1, both1}
 );
 
@@ -25,12 +27,14 @@ module macro_cosim (
     wire        both0;
     wire        tie1;
     wire        both1;
+    wire        started;
+    wire        finished;
     wire        done;
     wire        fail;
     wire [2:0]  fuse_code;
     wire [4:0]  good_reads;
 
-    macro_sequencer sequencer (
+    macro_sequencer #(.SUPPLY_RUN(SUPPLY_RUN)) sequencer (
         .clk(clk),
         .qh(q_levels[31:16]),
         .ql(q_levels[15:0]),
@@ -45,13 +49,15 @@ module macro_cosim (
         .both0(both0),
         .tie1(tie1),
         .both1(both1),
+        .started(started),
+        .finished(finished),
         .done(done),
         .fail(fail),
         .fuse_code(fuse_code),
         .good_reads(good_reads)
     );
 
-    assign #OUTPUT_DELAY status = {done, fail, fuse_code, good_reads};
+    assign #OUTPUT_DELAY status = {finished, started, done, fail, fuse_code, good_reads};
     assign #OUTPUT_DELAY pins = {pd, ce, we, a, d, mr, trim, tie0, both0, tie1, both1};
 
 endmodule

@@ -1,7 +1,9 @@
-// Macro bench sequencer that runs the trim search and counts good reads.
+// Bench sequencer that runs the trim search, then a fixed schedule of accesses, and counts good reads.
 `timescale 1ns / 1ps
 
-module macro_sequencer (
+module macro_sequencer #(
+    parameter bit SUPPLY_RUN = 1'b0  // writes and reads alternating, at the searched code, then at code 7
+) (
     input  logic        clk,
     input  logic [15:0] qh,          // Q above 70% of the supply
     input  logic [15:0] ql,          // Q above 30% of the supply
@@ -16,6 +18,8 @@ module macro_sequencer (
     output logic        both0,
     output logic        tie1,
     output logic        both1,
+    output logic        started,     // the schedule runs; its step 0 is on the next edge
+    output logic        finished,    // one edge after the last read was sampled
     output logic        done,
     output logic        fail,
     output logic [2:0]  fuse_code,
@@ -25,8 +29,10 @@ module macro_sequencer (
     localparam logic [15:0] P = 16'h5555;
     localparam logic [15:0] N = 16'hAAAA;
     localparam int SEARCH_FIRST = 2;
-    localparam int SEARCH_LAST = 25;
-    localparam int CHECK_EDGE = 26;
+    localparam int SEARCH_LAST = 23;   // the schedule starts here at the latest
+    localparam int SUPPLY_STEPS = 20;  // each phase of the supply run
+    localparam int LAST_STEP = SUPPLY_RUN ? 2 * SUPPLY_STEPS - 1 : 47;
+    localparam int NEVER = 1000;
 
     typedef enum logic [1:0] {IDLE, WRITE, READ, PRIME} access_t;
 
@@ -36,72 +42,99 @@ module macro_sequencer (
         logic [15:0] word;
     } step_t;
 
-    // SCHEDULE
-    function automatic step_t schedule(input int edge_index);
-        case (edge_index)
+    // MACRO SCHEDULE
+    function automatic step_t macro_step(input int step);
+        case (step)
             // block 0, normal
-            26: return '{WRITE, 4'd4, P};
-            27: return '{WRITE, 4'd5, N};
-            28: return '{WRITE, 4'd6, P};
-            29: return '{WRITE, 4'd7, N};
-            30: return '{PRIME, 4'd5, N};
-            31: return '{READ, 4'd4, P};
-            32: return '{READ, 4'd5, N};
-            33: return '{READ, 4'd6, P};
-            34: return '{READ, 4'd7, N};
-            35: return '{WRITE, 4'd4, N};
-            36: return '{WRITE, 4'd5, P};
-            37: return '{WRITE, 4'd6, N};
-            38: return '{WRITE, 4'd7, P};
-            39: return '{READ, 4'd5, P};
-            40: return '{READ, 4'd4, N};
-            41: return '{READ, 4'd7, P};
-            42: return '{READ, 4'd6, N};
+            0: return '{WRITE, 4'd4, P};
+            1: return '{WRITE, 4'd5, N};
+            2: return '{WRITE, 4'd6, P};
+            3: return '{WRITE, 4'd7, N};
+            4: return '{PRIME, 4'd5, N};
+            5: return '{READ, 4'd4, P};
+            6: return '{READ, 4'd5, N};
+            7: return '{READ, 4'd6, P};
+            8: return '{READ, 4'd7, N};
+            9: return '{WRITE, 4'd4, N};
+            10: return '{WRITE, 4'd5, P};
+            11: return '{WRITE, 4'd6, N};
+            12: return '{WRITE, 4'd7, P};
+            13: return '{READ, 4'd5, P};
+            14: return '{READ, 4'd4, N};
+            15: return '{READ, 4'd7, P};
+            16: return '{READ, 4'd6, N};
 
             // block 1, high-speed
-            43: return '{WRITE, 4'd8, P};
-            44: return '{WRITE, 4'd10, N};
-            45: return '{WRITE, 4'd12, P};
-            46: return '{WRITE, 4'd14, N};
-            47: return '{READ, 4'd8, P};
-            48: return '{READ, 4'd10, N};
-            49: return '{READ, 4'd12, P};
-            50: return '{READ, 4'd14, N};
-            51: return '{WRITE, 4'd8, N};
-            52: return '{WRITE, 4'd10, P};
-            53: return '{WRITE, 4'd12, N};
-            54: return '{WRITE, 4'd14, P};
-            55: return '{READ, 4'd10, P};
-            56: return '{READ, 4'd8, N};
-            57: return '{READ, 4'd14, P};
-            58: return '{READ, 4'd12, N};
-            59: return '{WRITE, 4'd8, P};
-            60: return '{WRITE, 4'd10, N};
-            61: return '{WRITE, 4'd12, P};
-            62: return '{WRITE, 4'd14, N};
+            17: return '{WRITE, 4'd8, P};
+            18: return '{WRITE, 4'd10, N};
+            19: return '{WRITE, 4'd12, P};
+            20: return '{WRITE, 4'd14, N};
+            21: return '{READ, 4'd8, P};
+            22: return '{READ, 4'd10, N};
+            23: return '{READ, 4'd12, P};
+            24: return '{READ, 4'd14, N};
+            25: return '{WRITE, 4'd8, N};
+            26: return '{WRITE, 4'd10, P};
+            27: return '{WRITE, 4'd12, N};
+            28: return '{WRITE, 4'd14, P};
+            29: return '{READ, 4'd10, P};
+            30: return '{READ, 4'd8, N};
+            31: return '{READ, 4'd14, P};
+            32: return '{READ, 4'd12, N};
 
-            // block 1, dependable
-            64: return '{READ, 4'd8, P};
-            65: return '{READ, 4'd11, N};
-            66: return '{READ, 4'd12, P};
-            67: return '{READ, 4'd15, N};
+            // block 1, dependable reads of the high-speed data
+            34: return '{READ, 4'd8, N};
+            35: return '{READ, 4'd11, P};
+            36: return '{READ, 4'd12, N};
+            37: return '{READ, 4'd15, P};
 
             // block 1, high-speed write, dependable read
-            69: return '{WRITE, 4'd8, N};
-            70: return '{WRITE, 4'd10, P};
-            71: return '{WRITE, 4'd12, N};
-            72: return '{WRITE, 4'd14, P};
-            74: return '{READ, 4'd11, P};
-            75: return '{READ, 4'd8, N};
-            76: return '{READ, 4'd15, P};
-            77: return '{READ, 4'd12, N};
+            39: return '{WRITE, 4'd8, P};
+            40: return '{WRITE, 4'd10, N};
+            41: return '{WRITE, 4'd12, P};
+            42: return '{WRITE, 4'd14, N};
+            44: return '{READ, 4'd11, N};
+            45: return '{READ, 4'd8, P};
+            46: return '{READ, 4'd15, N};
+            47: return '{READ, 4'd12, P};
 
             default: return '{IDLE, 4'd0, 16'h0000};
         endcase
     endfunction
 
+    // SUPPLY SCHEDULE
+    // Row r is written and then read, r = 0..9; the second phase writes the inverse.
+    function automatic step_t supply_step(input int step);
+        logic [15:0] word;
+        int row;
+
+        if (step < 0 || step >= 2 * SUPPLY_STEPS)
+            return '{IDLE, 4'd0, 16'h0000};
+        row = (step % SUPPLY_STEPS) / 2;
+        word = row % 2 == 0 ? P : N;
+        if (step >= SUPPLY_STEPS)
+            word = ~word;
+        return '{step % 2 == 0 ? WRITE : READ, 4'(row), word};
+    endfunction
+
+    function automatic step_t schedule(input int step);
+        return SUPPLY_RUN ? supply_step(step) : macro_step(step);
+    endfunction
+
+    // Mode changes follow idle edges only.
+    function automatic logic both1_after(input int step, input logic now);
+        if (SUPPLY_RUN)
+            return now;
+        case (step)
+            33, 43: return 1'b0;
+            38: return 1'b1;
+            default: return now;
+        endcase
+    endfunction
+
     // STATE
     int edge_index;  // the next CLK rise
+    int first_edge;  // the edge of step 0
     logic search_reset_n;
     logic settled;
     logic own_ce;
@@ -119,8 +152,11 @@ module macro_sequencer (
 
     initial begin
         edge_index = 0;
+        first_edge = NEVER;
         search_reset_n = 1'b0;
         settled = 1'b0;
+        started = 1'b0;
+        finished = 1'b0;
         own_ce = 1'b0;
         own_we = 1'b0;
         own_a = 4'd0;
@@ -153,16 +189,27 @@ module macro_sequencer (
     );
 
     // SEQUENCE
+    // The schedule starts on the edge after the search is seen done, or after SEARCH_LAST.
     always @(posedge clk) begin
+        logic starting;
+        int first;
         step_t upcoming;
         step_t answered;  // the read whose Q this edge samples
 
-        upcoming = schedule(edge_index + 1);
-        answered = schedule(edge_index - 1);
+        starting = !started && edge_index >= SEARCH_FIRST && (done || fail || edge_index == SEARCH_LAST);
+        first = starting ? edge_index + 1 : first_edge;
+        upcoming = schedule(edge_index + 1 - first);
+        answered = schedule(edge_index - 1 - first);
 
         edge_index <= edge_index + 1;
         pd <= 1'b0;
         search_reset_n <= edge_index >= 1;
+
+        if (starting) begin
+            started <= 1'b1;
+            first_edge <= first;
+            settled <= done && !fail && search_trim == fuse_code;
+        end
 
         own_ce <= upcoming.access != IDLE;
         own_we <= upcoming.access == WRITE;
@@ -170,26 +217,21 @@ module macro_sequencer (
             own_a <= upcoming.address;
         if (upcoming.access == WRITE)
             own_d <= upcoming.word;
-        own_trim <= fuse_code;
+        own_trim <= SUPPLY_RUN && edge_index + 1 - first >= SUPPLY_STEPS ? 3'd7 : fuse_code;
 
-        // Mode changes follow idle edges only.
-        case (edge_index)
-            63, 73: both1 <= 1'b0;
-            68: both1 <= 1'b1;
-            default: ;
-        endcase
+        if (started)
+            both1 <= both1_after(edge_index - first, both1);
+        if (started && edge_index - first == LAST_STEP + 2)
+            finished <= 1'b1;
 
         // Reads count only after a settled search.
-        if (edge_index == CHECK_EDGE)
-            settled <= done && !fail && search_trim == fuse_code;
-
         if (settled && answered.access == READ && qh == ql && qh == answered.word)
             good_reads <= good_reads + 5'd1;
     end
 
     // OUTPUTS
     logic searching;
-    assign searching = edge_index >= SEARCH_FIRST && edge_index <= SEARCH_LAST;
+    assign searching = edge_index >= SEARCH_FIRST && !started;
 
     assign ce = searching ? search_ce : own_ce;
     assign we = searching ? search_we : own_we;

@@ -1,30 +1,48 @@
-"""Figures of the power bench: average supply current and the reads it checks."""
+"""Figures of the power bench: supply current at the searched code and at code 7, and the reads it checks."""
 
 import records
+from macro_post import level, number
 
 READS, BITS = 10, 16
 CHECKER = 0x5555
+PHASES = ("searched code", "code 7")
 
 
-def expected(row):
-    return CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
+def expected(phase, row):
+    word = CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
+    return word ^ 0xFFFF if phase else word
 
 
 def read_errors(found):
     threshold = records.need(found, "v_supply") / 2
     errors = 0
-    for row in range(READS):
-        for bit in range(BITS):
-            high = records.need(found, f"q_r{row}_b{bit}") > threshold
-            errors += high != bool(expected(row) >> bit & 1)
+    for phase in range(len(PHASES)):
+        for row in range(READS):
+            for bit in range(BITS):
+                high = records.need(found, f"q_p{phase}_r{row}_b{bit}") > threshold
+                errors += high != bool(expected(phase, row) >> bit & 1)
     return errors
 
 
-def compute(found):
-    current = -records.need(found, "i_macro")
+def current_ua(found, phase):
+    current = -records.need(found, f"i_macro_p{phase}")
     if current <= 0:
-        raise records.RecordError("the macro's supply current is not drawn from the supply")
-    return {"i_avg_ua": current * 1e6, "read_errors": read_errors(found)}
+        raise records.RecordError(f"the macro's current at the {PHASES[phase]} is not drawn from the supply")
+    return current * 1e6
+
+
+def compute(found):
+    supply = records.need(found, "v_supply")
+    if records.need(found, "stopped") != 1:
+        raise records.RecordError("the run stopped before the schedule finished")
+    if not level(found, "done", supply) or level(found, "fail", supply):
+        raise records.RecordError("the trim search settled no code")
+    return {
+        "code": number(found, "fuse", 3, supply),
+        "i_avg_ua": current_ua(found, 0),
+        "i_code7_ua": current_ua(found, 1),
+        "read_errors": read_errors(found),
+    }
 
 
 if __name__ == "__main__":

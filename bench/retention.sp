@@ -46,6 +46,12 @@ cq15 q15 0 20f
 
 .control
 set num_threads=1
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach pair 0 1 2 3 4 5 6 7
+    save v(xmacro.xarray.xc{$column}.xp{$pair}.q0) v(xmacro.xarray.xc{$column}.xp{$pair}.q1)
+  end
+end
+save vmacro#branch v(high)
 tran 0.5n 200n
 let i_macro = 1e99
 meas tran i_macro avg vmacro#branch from=100n to=200n
@@ -53,7 +59,16 @@ echo "rec i_macro $&i_macro"
 let v_supply = 1e99
 meas tran v_supply find v(high) at=5n
 echo "rec v_supply $&v_supply"
-let t_probe = 199n
-.include bench/probe_cells.spice
+
+* CELL STATE AT THE END
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach pair 0 1 2 3 4 5 6 7
+    foreach cell 0 1
+      let level = 1e99
+      meas tran level find v(xmacro.xarray.xc{$column}.xp{$pair}.q{$cell}) at=199n
+      echo "rec cell_p{$pair}r{$cell}_c{$column} $&level"
+    end
+  end
+end
 .endc
 .end

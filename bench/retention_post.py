@@ -9,7 +9,8 @@ def upsets(found):
     count = 0
     for row in range(cell_state.ROWS):
         for column in range(cell_state.COLUMNS):
-            high = records.need(found, f"cell_r{row}_c{column}") > threshold
+            pair, cell = divmod(row, 2)
+            high = records.need(found, f"cell_p{pair}r{cell}_c{column}") > threshold
             count += high != cell_state.stored("opposite", column, row)
     return count
 

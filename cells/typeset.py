@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Types out the xschem schematics of every leaf cell from the device tables of the *_cells.py modules.
+"""Types out the xschem schematics of the leaf cells from the device tables of the *_cells.py modules.
 
 The .sch files it writes are generated: edit a table and rerun `python3 cells/typeset.py`.
 Devices are connected by net labels; each carries its junction areas and a short reason.
+The column's four cells are drawn by hand and have no table.
 """
 
 import importlib
@@ -22,17 +23,6 @@ def junctions(width, fingers):
             sources * finger * 0.29, 2 * sources * (finger + 0.29))
 
 
-def capacitor(x, y, row):
-    name, _, top, bottom, body, model, reason = row
-    return [
-        f"C {{sky130_fd_pr/vpp_cap.sym}} {x} {y} 0 0 {{name={name} model={model} mult=1 spiceprefix=X}}",
-        f"C {{devices/lab_pin.sym}} {x} {y - 30} 0 1 {{name=l_{name}_t lab={top}}}",
-        f"C {{devices/lab_pin.sym}} {x} {y + 30} 0 1 {{name=l_{name}_u lab={bottom}}}",
-        f"C {{devices/lab_pin.sym}} {x - 20} {y + 10} 0 0 {{name=l_{name}_b lab={body}}}",
-        f"T {{{reason}}} {x + 30} {y + 40} 0 0 0.15 0.15 {{}}",
-    ]
-
-
 def mim(x, y, row):
     name, _, top, bottom, width, length, reason = row
     return [
@@ -47,8 +37,6 @@ def mim(x, y, row):
 def device(index, row):
     x = 200 + (index % COLUMNS) * STEP_X
     y = 100 + (index // COLUMNS) * STEP_Y
-    if row[1] == "vpp":
-        return capacitor(x, y, row)
     if row[1] == "mim":
         return mim(x, y, row)
     name, kind, drain, gate, source, body, width, length, fingers, reason = row
@@ -145,7 +133,7 @@ def flop(reset, supply="VDDP", lp=0.15, prefix="", d="D", clock="CLK", r="R", q=
 
 def main():
     sys.path.insert(0, HERE)
-    for module in ("control_cells", "column_cells", "row_cells"):
+    for module in ("control_cells", "row_cells"):
         for name, (ports, rows) in importlib.import_module(module).CELLS.items():
             with open(os.path.join(HERE, f"{name}.sch"), "w") as handle:
                 handle.write(schematic(ports, rows))

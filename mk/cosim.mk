@@ -3,7 +3,8 @@ NGSPICE ?= ngspice
 LOGIC_FLAGS := --timing --timescale 1ns/1ps -j 1
 
 COSIM_DIR := build/cosim
-COSIM_LIBRARIES := $(COSIM_DIR)/trim_search_cosim.so $(COSIM_DIR)/macro_cosim.so
+COSIM_LIBRARIES := $(COSIM_DIR)/trim_search_cosim.so $(COSIM_DIR)/macro_cosim.so \
+	$(COSIM_DIR)/supply/macro_cosim.so
 RTL_TESTS := build/rtl/trim_search_tb/Vtrim_search_tb build/rtl/macro_sequencer_tb/Vmacro_sequencer_tb
 
 .PHONY: cosim test-rtl test-cosim
@@ -13,15 +14,16 @@ cosim: $(COSIM_LIBRARIES)
 
 # vlnggen builds in the current folder and names the library after the first
 # .v file. Its exit status is always 0, so the library and the port order of
-# its generated tables are checked instead. Arguments: top, inputs, outputs.
+# its generated tables are checked instead. Arguments: top, inputs, outputs,
+# more Verilator flags.
 define vlnggen
-	@mkdir -p $(COSIM_DIR)
-	rm -rf $@ $(COSIM_DIR)/$(1)_obj_dir
-	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- $(LOGIC_FLAGS) --top-module $(1) \
+	@mkdir -p $(@D)
+	rm -rf $@ $(@D)/$(1)_obj_dir
+	cd $(@D) && $(NGSPICE) vlnggen -- $(LOGIC_FLAGS) $(4) --top-module $(1) \
 		$(addprefix $(CURDIR)/,$^) > $(1).log 2>&1
-	@test -s $@ || { cat $(COSIM_DIR)/$(1).log; echo "vlnggen wrote no $@"; exit 1; }
+	@test -s $@ || { cat $(@D)/$(1).log; echo "vlnggen wrote no $@"; exit 1; }
 	@for table in inputs:"$(2)" outputs:"$(3)"; do \
-		file=$(COSIM_DIR)/$(1)_obj_dir/$${table%%:*}.h; \
+		file=$(@D)/$(1)_obj_dir/$${table%%:*}.h; \
 		found=$$(sed -n 's/^VL_DATA([0-9]*,\([A-Za-z0-9_]*\),.*/\1/p' $$file | xargs); \
 		test "$$found" = "$${table#*:}" || { \
 			echo "$$file lists '$$found', expected '$${table#*:}'"; rm -f $@; exit 1; }; \
@@ -33,6 +35,10 @@ $(COSIM_DIR)/trim_search_cosim.so: rtl/trim_search_cosim.v rtl/trim_search.sv
 
 $(COSIM_DIR)/macro_cosim.so: bench/macro_cosim.v bench/macro_sequencer.sv rtl/trim_search.sv
 	$(call vlnggen,macro_cosim,clk q_levels,status pins)
+
+# the supply-current run's schedule
+$(COSIM_DIR)/supply/macro_cosim.so: bench/macro_cosim.v bench/macro_sequencer.sv rtl/trim_search.sv
+	$(call vlnggen,macro_cosim,clk q_levels,status pins,-GSUPPLY_RUN=1)
 
 # LOGIC TESTBENCHES
 test-rtl: $(RTL_TESTS)

@@ -17,11 +17,39 @@ xsa BL BLB SAE MRS SO SOB VDDP VSS sense_amp
 xwd BL BLB WEN D VDDP VSS write_driver
 
 * BITLINE LOAD
-* The cells and wire give only about 21 fF. A MIM capacitor brings each bitline to 53 fF,
-* which keeps the high-speed ratio near 0.6 and, against the three margin-read capacitors,
-* puts the offset in the middle of its window.
-xcbl BL VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 mf=1 $ 29 fF
-xcblb BLB VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 mf=1 $ matches xcbl
+* Fifteen unit MIMs on each bitline, the same device as the sense amplifier's margin-read
+* capacitor, so the margin-read offset keeps its ratio to the bitline at every capacitor corner.
+* With the cells and wire they bring each bitline to about 64 fF at tt.
+xcbl0 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl1 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl2 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl3 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl4 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl5 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl6 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl7 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl8 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl9 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl10 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl11 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl12 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl13 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcbl14 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb0 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb1 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb2 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb3 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb4 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb5 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb6 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb7 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb8 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb9 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb10 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb11 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb12 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb13 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
+xcblb14 BLB VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
 
 * BITLINE WIRE
 * One segment a pair: 8.75 um of 0.14 um met1, 62 squares at 0.125 ohm and 0.16 fF/um.

@@ -13,7 +13,7 @@ def log(current=-2.5e-6, flips=()):
     for row in range(16):
         for column in range(16):
             high = cell_state.stored("opposite", column, row) != ((row, column) in flips)
-            lines.append(f"rec cell_r{row}_c{column} {1.98 if high else 0.001}")
+            lines.append(f"rec cell_p{row // 2}r{row % 2}_c{column} {1.98 if high else 0.001}")
     return lines
 
 
@@ -33,7 +33,7 @@ class RetentionTest(unittest.TestCase):
         self.assertEqual(retention_post.compute(records.parse(log(flips=[(0, 0), (15, 15)])))["retention_upsets"], 2)
 
     def test_missing_cell_fails(self):
-        lines = [line for line in log() if not line.startswith("rec cell_r7_c3 ")]
+        lines = [line for line in log() if not line.startswith("rec cell_p3r1_c3 ")]
         with self.assertRaises(records.RecordError):
             retention_post.compute(records.parse(lines))
 

@@ -4,21 +4,25 @@
 module macro_sequencer_tb;
     import memory_model_pkg::*;
 
-    localparam int CASES = 11;
-    localparam int LAST_EDGE = 80;
-    localparam int CHECK_EDGE = 26;
+    localparam int CASES = 12;
+    localparam int LAST_EDGE = 72;
     localparam int NONE = 8;
+    localparam int SUPPLY_STEPS = 20;
 
     // CASES
-    localparam int THRESHOLDS [CASES] = '{2, 0, 6, 2, 2, 2, 2, 7, NONE, 2, 2};
+    // The schedule's step 0 is on edge 8 + 2 * THRESHOLD once the search is done, and on
+    // edge 22 once it has failed. The last case is the supply run.
+    localparam int THRESHOLDS [CASES] = '{2, 0, 6, 2, 2, 2, 2, 7, NONE, 2, 2, 2};
     localparam fault_t FAULTS [CASES] = '{
         NO_FAULT, NO_FAULT, NO_FAULT, WRONG_BIT, WRONG_BIT, WRONG_BIT, INVALID_BIT,
-        NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN
+        NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN, NO_FAULT
     };
-    localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 49, 30, 77, 66, 0, 0, 0, 0};
-    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8};
-    localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3};
-    localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0};
+    localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 35, 16, 59, 48, 0, 0, 0, 0, 0};
+    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 20};
+    localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3, 3};
+    localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0};
+    localparam int FIRST_EDGES [CASES] = '{12, 8, 20, 12, 12, 12, 12, 22, 22, 12, 12, 12};
+    localparam bit SUPPLY_RUNS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1};
 
     logic clk;
     int edge_index;  // the coming CLK rise
@@ -36,14 +40,14 @@ module macro_sequencer_tb;
         edge_index <= edge_index + 1;
 
     for (genvar i = 0; i < CASES; i++) begin : cases
-        logic pd, ce, we, mr, tie0, both0, tie1, both1, done, fail;
+        logic pd, ce, we, mr, tie0, both0, tie1, both1, started, finished, done, fail;
         logic [3:0] a;
         logic [15:0] d, qh, ql;
         logic [2:0] trim, fuse_code;
         logic [4:0] good_reads;
         int violations;
 
-        macro_sequencer sequencer (
+        macro_sequencer #(.SUPPLY_RUN(SUPPLY_RUNS[i])) sequencer (
             .clk(clk),
             .qh(qh),
             .ql(ql),
@@ -58,6 +62,8 @@ module macro_sequencer_tb;
             .both0(both0),
             .tie1(tie1),
             .both1(both1),
+            .started(started),
+            .finished(finished),
             .done(done),
             .fail(fail),
             .fuse_code(fuse_code),
@@ -98,23 +104,38 @@ module macro_sequencer_tb;
         // PIN CHECK
         always @(posedge clk) begin
             int e;
+            int step;
 
             e = edge_index;
+            step = e - FIRST_EDGES[i];
             expect_value("pd", int'(pd), e == 0 ? 1 : 0);
             expect_value("tie0", int'(tie0), 0);
             expect_value("both0", int'(both0), 0);
             expect_value("tie1", int'(tie1), 1);
-            expect_value("both1", int'(both1), (e <= 63 || (e >= 69 && e <= 73)) ? 1 : 0);
-            if (e < 2 || e == 63 || e == 68 || e == 73 || e >= 78)
-                expect_value("ce", int'(ce), 0);
-            if (e >= CHECK_EDGE) begin
+            expect_value("started", int'(started), int'(step >= 0));
+            expect_value("finished", int'(finished), int'(step >= (SUPPLY_RUNS[i] ? 2 * SUPPLY_STEPS : 48) + 2));
+            if (SUPPLY_RUNS[i]) begin
+                expect_value("both1", int'(both1), 1);
+                if (e < 2 || step >= 2 * SUPPLY_STEPS)
+                    expect_value("ce", int'(ce), 0);
+                if (step >= 0 && step < 2 * SUPPLY_STEPS) begin
+                    expect_value("ce", int'(ce), 1);
+                    expect_value("we", int'(we), int'(step % 2 == 0));
+                    expect_value("address", int'(a), (step % SUPPLY_STEPS) / 2);
+                end
+            end else begin
+                expect_value("both1", int'(both1), (step <= 33 || (step >= 39 && step <= 43)) ? 1 : 0);
+                if (e < 2 || step == 33 || step == 38 || step == 43 || step >= 48)
+                    expect_value("ce", int'(ce), 0);
+            end
+            if (step >= 0) begin
                 expect_value("mr", int'(mr), 0);
-                expect_value("trim", int'(trim), FUSE_CODES[i]);
+                expect_value("trim", int'(trim), SUPPLY_RUNS[i] && step >= SUPPLY_STEPS ? 7 : FUSE_CODES[i]);
                 expect_value("done", int'(done), int'(!FAILS[i]));
                 expect_value("fail", int'(fail), int'(FAILS[i]));
                 expect_value("fuse_code", int'(fuse_code), FUSE_CODES[i]);
             end
-            if (e <= 32)
+            if (step <= (SUPPLY_RUNS[i] ? 1 : 5))
                 expect_value("good_reads", int'(good_reads), 0);
             if (e == LAST_EDGE) begin
                 expect_value("good_reads", int'(good_reads), GOOD_READS[i]);
