@@ -13,8 +13,9 @@ MACRO = "xmacro"
 
 
 def node(column, row, side, top=MACRO + "."):
+    # The column runs as its flat extraction, where pair xpP's node q1 is xpP_q1.
     pair, cell = divmod(row, 2)
-    return f"{top}xarray.xc{column}.xp{pair}.{side}{cell}"
+    return f"{top}xarray.xc{column}.xp{pair}_{side}{cell}"
 
 
 def stored(pattern, column, row):

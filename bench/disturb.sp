@@ -31,16 +31,16 @@ xloadso so 0 0 vddp vddp so_load sky130_fd_sc_hd__inv_1
 xloadsob sob 0 0 vddp vddp sob_load sky130_fd_sc_hd__inv_1
 
 * CELL DATA
-.ic v(xcol.xp0.q0)=0 v(xcol.xp0.qb0)={vdd} v(xcol.xp0.q1)=0 v(xcol.xp0.qb1)={vdd}
-.ic v(xcol.xp1.q0)={vdd} v(xcol.xp1.qb0)=0 v(xcol.xp1.q1)={vdd} v(xcol.xp1.qb1)=0
-.ic v(xcol.xp2.q0)=0 v(xcol.xp2.qb0)={vdd} v(xcol.xp2.q1)=0 v(xcol.xp2.qb1)={vdd}
-.ic v(xcol.xp3.q0)={vdd} v(xcol.xp3.qb0)=0 v(xcol.xp3.q1)={vdd} v(xcol.xp3.qb1)=0
-.ic v(xcol.xp4.q0)={vdd} v(xcol.xp4.qb0)=0 v(xcol.xp4.q1)=0 v(xcol.xp4.qb1)={vdd}
-.ic v(xcol.xp5.q0)=0 v(xcol.xp5.qb0)={vdd} v(xcol.xp5.q1)={vdd} v(xcol.xp5.qb1)=0
-.ic v(xcol.xp6.q0)={vdd} v(xcol.xp6.qb0)=0 v(xcol.xp6.q1)=0 v(xcol.xp6.qb1)={vdd}
-.ic v(xcol.xp7.q0)=0 v(xcol.xp7.qb0)={vdd} v(xcol.xp7.q1)={vdd} v(xcol.xp7.qb1)=0
+.ic v(xcol.xp0_q0)=0 v(xcol.xp0_qb0)={vdd} v(xcol.xp0_q1)=0 v(xcol.xp0_qb1)={vdd}
+.ic v(xcol.xp1_q0)={vdd} v(xcol.xp1_qb0)=0 v(xcol.xp1_q1)={vdd} v(xcol.xp1_qb1)=0
+.ic v(xcol.xp2_q0)=0 v(xcol.xp2_qb0)={vdd} v(xcol.xp2_q1)=0 v(xcol.xp2_qb1)={vdd}
+.ic v(xcol.xp3_q0)={vdd} v(xcol.xp3_qb0)=0 v(xcol.xp3_q1)={vdd} v(xcol.xp3_qb1)=0
+.ic v(xcol.xp4_q0)={vdd} v(xcol.xp4_qb0)=0 v(xcol.xp4_q1)=0 v(xcol.xp4_qb1)={vdd}
+.ic v(xcol.xp5_q0)=0 v(xcol.xp5_qb0)={vdd} v(xcol.xp5_q1)={vdd} v(xcol.xp5_qb1)=0
+.ic v(xcol.xp6_q0)={vdd} v(xcol.xp6_qb0)=0 v(xcol.xp6_q1)=0 v(xcol.xp6_qb1)={vdd}
+.ic v(xcol.xp7_q0)=0 v(xcol.xp7_qb0)={vdd} v(xcol.xp7_q1)={vdd} v(xcol.xp7_qb1)=0
 
-.save v(vdd) v(xcol.xp0.q0) v(xcol.xp0.qb0) v(xcol.xp0.q1) v(xcol.xp0.qb1) v(xcol.xp1.q0) v(xcol.xp1.qb0) v(xcol.xp1.q1) v(xcol.xp1.qb1) v(xcol.xp2.q0) v(xcol.xp2.qb0) v(xcol.xp2.q1) v(xcol.xp2.qb1) v(xcol.xp3.q0) v(xcol.xp3.qb0) v(xcol.xp3.q1) v(xcol.xp3.qb1) v(xcol.xp4.q0) v(xcol.xp4.qb0) v(xcol.xp4.q1) v(xcol.xp4.qb1) v(xcol.xp5.q0) v(xcol.xp5.qb0) v(xcol.xp5.q1) v(xcol.xp5.qb1) v(xcol.xp6.q0) v(xcol.xp6.qb0) v(xcol.xp6.q1) v(xcol.xp6.qb1) v(xcol.xp7.q0) v(xcol.xp7.qb0) v(xcol.xp7.q1) v(xcol.xp7.qb1)
+.save v(vdd) v(xcol.xp0_q0) v(xcol.xp0_qb0) v(xcol.xp0_q1) v(xcol.xp0_qb1) v(xcol.xp1_q0) v(xcol.xp1_qb0) v(xcol.xp1_q1) v(xcol.xp1_qb1) v(xcol.xp2_q0) v(xcol.xp2_qb0) v(xcol.xp2_q1) v(xcol.xp2_qb1) v(xcol.xp3_q0) v(xcol.xp3_qb0) v(xcol.xp3_q1) v(xcol.xp3_qb1) v(xcol.xp4_q0) v(xcol.xp4_qb0) v(xcol.xp4_q1) v(xcol.xp4_qb1) v(xcol.xp5_q0) v(xcol.xp5_qb0) v(xcol.xp5_q1) v(xcol.xp5_qb1) v(xcol.xp6_q0) v(xcol.xp6_qb0) v(xcol.xp6_q1) v(xcol.xp6_qb1) v(xcol.xp7_q0) v(xcol.xp7_qb0) v(xcol.xp7_q1) v(xcol.xp7_qb1)
 
 .control
 set num_threads=1
@@ -53,10 +53,10 @@ let normal_base = 1e99
 let normal_peak = 1e99
 let dependable_base = 1e99
 let dependable_peak = 1e99
-meas tran normal_base find v(xcol.xp0.q0) at=1.1n
-meas tran normal_peak max v(xcol.xp0.q0) from=1.1n to=11.5n
-meas tran dependable_base find v(xcol.xp0.q0) at=14.1n
-meas tran dependable_peak max v(xcol.xp0.q0) from=14.1n to=24.5n
+meas tran normal_base find v(xcol.xp0_q0) at=1.1n
+meas tran normal_peak max v(xcol.xp0_q0) from=1.1n to=11.5n
+meas tran dependable_base find v(xcol.xp0_q0) at=14.1n
+meas tran dependable_peak max v(xcol.xp0_q0) from=14.1n to=24.5n
 echo "rec normal_base $&normal_base"
 echo "rec normal_peak $&normal_peak"
 echo "rec dependable_base $&dependable_base"
@@ -66,7 +66,7 @@ echo "rec dependable_peak $&dependable_peak"
 let last = length(time) - 1
 foreach p 0 1 2 3 4 5 6 7
   foreach c 0 1
-    let held = v(xcol.xp{$p}.q{$c}) - v(xcol.xp{$p}.qb{$c})
+    let held = v(xcol.xp{$p}_q{$c}) - v(xcol.xp{$p}_qb{$c})
     let before = held[0]
     let after = held[last]
     echo "rec start_p{$p}c{$c} $&before"

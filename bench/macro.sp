@@ -8,7 +8,9 @@ ardpairsram whole macro at 50 MHz with the trim search cosimulated
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
-* step) moved a read's chain delay by 0.5 ps and its split by 4 mV.
+* step) moved a read's chain delay by 0.5 ps and its split by 4 mV. Between accesses the step may
+* grow to 1 ns: the first 300 ns at ss_cold took 375 s instead of 411 s. No figure here is an
+* integral over the idle time, so the power bench keeps the 0.2 ns limit.
 .option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
@@ -28,7 +30,7 @@ save xmacro.xarray.xc8.bl xmacro.xarray.xc8.blb xmacro.xarray.xc9.bl xmacro.xarr
 save xmacro.xarray.xc12.bl xmacro.xarray.xc12.blb xmacro.xarray.xc13.bl xmacro.xarray.xc13.blb xmacro.xarray.xc14.bl xmacro.xarray.xc14.blb xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
 * The schedule ends by edge 71 even after a failed search.
 stop when v(finished) > 0.6
-tran 0.2n 1440n
+tran 0.2n 1440n 0 1n
 
 let v_supply = 1e99
 meas tran v_supply find v(vdd) at=5n
@@ -40,9 +42,10 @@ echo "rec stopped $&stopped"
 echo "rec t_end $&t_end"
 
 * SEQUENCER STATUS AT THE END
+* the last point, read directly: a measure at the stop time can miss it
+let last = length(time) - 1
 foreach node done fail fuse2 fuse1 fuse0 good4 good3 good2 good1 good0
-  let level = 1e99
-  meas tran level find v($node) at=$&t_end
+  let level = v($node)[last]
   echo "rec $node $&level"
 end
 

@@ -30,7 +30,7 @@ module macro_sequencer #(
     localparam logic [15:0] N = 16'hAAAA;
     localparam int SEARCH_FIRST = 2;
     localparam int SEARCH_LAST = 23;   // the schedule starts here at the latest
-    localparam int SUPPLY_STEPS = 20;  // each phase of the supply run
+    localparam int SUPPLY_STEPS = 8;  // each phase of the supply run: four writes and four reads
     localparam int LAST_STEP = SUPPLY_RUN ? 2 * SUPPLY_STEPS - 1 : 47;
     localparam int NEVER = 1000;
 

@@ -34,14 +34,14 @@ xloadso so 0 0 vddp vddp so_load sky130_fd_sc_hd__inv_1
 xloadsob sob 0 0 vddp vddp sob_load sky130_fd_sc_hd__inv_1
 
 * CELL DATA
-.ic v(xcol.xp7.q0)={vdd} v(xcol.xp7.qb0)=0 v(xcol.xp7.q1)=0 v(xcol.xp7.qb1)={vdd}
-.ic v(xcol.xp0.q0)=0 v(xcol.xp0.qb0)={vdd} v(xcol.xp0.q1)={vdd} v(xcol.xp0.qb1)=0
-.ic v(xcol.xp1.q0)=0 v(xcol.xp1.qb0)={vdd} v(xcol.xp1.q1)={vdd} v(xcol.xp1.qb1)=0
-.ic v(xcol.xp2.q0)=0 v(xcol.xp2.qb0)={vdd} v(xcol.xp2.q1)={vdd} v(xcol.xp2.qb1)=0
-.ic v(xcol.xp3.q0)=0 v(xcol.xp3.qb0)={vdd} v(xcol.xp3.q1)={vdd} v(xcol.xp3.qb1)=0
-.ic v(xcol.xp4.q0)=0 v(xcol.xp4.qb0)={vdd} v(xcol.xp4.q1)={vdd} v(xcol.xp4.qb1)=0
-.ic v(xcol.xp5.q0)=0 v(xcol.xp5.qb0)={vdd} v(xcol.xp5.q1)={vdd} v(xcol.xp5.qb1)=0
-.ic v(xcol.xp6.q0)=0 v(xcol.xp6.qb0)={vdd} v(xcol.xp6.q1)={vdd} v(xcol.xp6.qb1)=0
+.ic v(xcol.xp7_q0)={vdd} v(xcol.xp7_qb0)=0 v(xcol.xp7_q1)=0 v(xcol.xp7_qb1)={vdd}
+.ic v(xcol.xp0_q0)=0 v(xcol.xp0_qb0)={vdd} v(xcol.xp0_q1)={vdd} v(xcol.xp0_qb1)=0
+.ic v(xcol.xp1_q0)=0 v(xcol.xp1_qb0)={vdd} v(xcol.xp1_q1)={vdd} v(xcol.xp1_qb1)=0
+.ic v(xcol.xp2_q0)=0 v(xcol.xp2_qb0)={vdd} v(xcol.xp2_q1)={vdd} v(xcol.xp2_qb1)=0
+.ic v(xcol.xp3_q0)=0 v(xcol.xp3_qb0)={vdd} v(xcol.xp3_q1)={vdd} v(xcol.xp3_qb1)=0
+.ic v(xcol.xp4_q0)=0 v(xcol.xp4_qb0)={vdd} v(xcol.xp4_q1)={vdd} v(xcol.xp4_qb1)=0
+.ic v(xcol.xp5_q0)=0 v(xcol.xp5_qb0)={vdd} v(xcol.xp5_q1)={vdd} v(xcol.xp5_qb1)=0
+.ic v(xcol.xp6_q0)=0 v(xcol.xp6_qb0)={vdd} v(xcol.xp6_q1)={vdd} v(xcol.xp6_qb1)=0
 
 .save v(vdd) v(so) v(sob) v(sae) v(xcol.bl) v(xcol.blb)
 
@@ -52,6 +52,10 @@ let offlo = 0
 let offhi = 0
 let onlo = 0
 let onhi = 0
+
+* STEP
+* Every run caps the step at 10 ps: against 2 ps it moved the offset by 0.16 mV at tt and took
+* 18 s instead of 37 s.
 
 * BISECTION
 * Each pass brackets the trip in x: a read of 1 moves the top down, a read of 0 the bottom up.
@@ -65,7 +69,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam x = $&mid
     reset
-    tran 2p 2.7n
+    tran 2p 2.7n 0 10p
     let vso = 1e99
     let vsob = 1e99
     meas tran vso find v(so) at=2.6n
@@ -105,7 +109,7 @@ while pass < 2
   end
   alterparam x = $&mid
   reset
-  tran 2p 2.7n
+  tran 2p 2.7n 0 10p
   let half = v(vdd)[0] / 2
   let tsae = 1e99
   let vbl = 1e99

@@ -1,8 +1,8 @@
 ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer, built for the supply run, runs the trim search
 * from edge 2, then from the edge after the search is seen done alternates a write of row r and its read
-* (r = 0..9) at the searched code, schedule steps 0..19, and the same with the inverse words at code 7,
-* steps 20..39. The macro has a supply of its own, so the host's buffers stay out of the figure.
+* (r = 0..3) at the searched code, schedule steps 0..7, and the same with the inverse words at code 7,
+* steps 8..15. Four of each keep the run under 20 minutes at the typical corner. The macro has a supply of its own, so the host's buffers stay out of the figure.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -20,22 +20,22 @@ set num_threads=1
 save vmacro#branch vdd clk finished started done fail fuse2 fuse1 fuse0
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
-* The schedule ends by edge 64 even after a failed search.
+* The schedule ends by edge 40 even after a failed search.
 stop when v(finished) > 0.6
-tran 0.2n 1300n
+tran 0.2n 820n
 
 let v_supply = 1e99
 meas tran v_supply find v(vdd) at=5n
 echo "rec v_supply $&v_supply"
 let half = v_supply/2
 let t_end = time[length(time) - 1]
-let stopped = t_end lt 1300n
+let stopped = t_end lt 820n
 echo "rec stopped $&stopped"
 
 * SEQUENCER STATUS AT THE END
+let last = length(time) - 1
 foreach node done fail fuse2 fuse1 fuse0
-  let level = 1e99
-  meas tran level find v($node) at=$&t_end
+  let level = v($node)[last]
   echo "rec $node $&level"
 end
 
@@ -46,12 +46,12 @@ let first = floor((t_started - 10n) / 20n) + 1
 echo "rec first_edge $&first"
 
 * SUPPLY, EACH PHASE
-* 20 cycles from just after the phase's first edge
+* 8 cycles from just after the phase's first edge
 foreach phase 0 1
-  let rising = first + 20 * $phase + 1
+  let rising = first + 8 * $phase + 1
   let t_from = 1e99
   meas tran t_from when v(clk)=$&half rise=$&rising
-  let rising = rising + 20
+  let rising = rising + 8
   let t_to = 1e99
   meas tran t_to when v(clk)=$&half rise=$&rising
   let t_from = t_from + 50p
@@ -63,8 +63,8 @@ end
 
 * READ DATA, sampled at the edge after each read
 foreach phase 0 1
-  foreach r 0 1 2 3 4 5 6 7 8 9
-    let rising = first + 20 * $phase + 2 * $r + 3
+  foreach r 0 1 2 3
+    let rising = first + 8 * $phase + 2 * $r + 3
     let t_sample = 1e99
     meas tran t_sample when v(clk)=$&half rise=$&rising
     foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -3,7 +3,7 @@
 import records
 from macro_post import level, number
 
-READS, BITS = 10, 16
+READS, BITS = 4, 16
 CHECKER = 0x5555
 PHASES = ("searched code", "code 7")
 

@@ -3,6 +3,9 @@
 Reads the rows and corners of the configuration (and the file that it includes) and the figures
 that the run left in spec/values.csv, and prints a Markdown table: each row with its limit and its
 worst value at each corner (the range, where a row has both bounds; stretch rows are left out). A row with no value at a corner that it runs at prints 'no value'.
+The column 'column' says whether the row's bench simulated the drawn column's extraction: the
+configuration gives the column a layout and the bench's deck, or a project file that it includes,
+places a column.
 """
 
 import csv
@@ -26,6 +29,42 @@ def load(config):
     rows += settings.get("spec", [])
     corners += [corner["name"] for corner in settings.get("corner", [])]
     return rows, corners
+
+
+def places_column(deck, root, seen=None):
+    seen = set() if seen is None else seen
+    if deck in seen or not os.path.isfile(deck):
+        return False
+    seen.add(deck)
+    with open(deck) as handle:
+        statements = []
+        for line in handle:
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:]  # a continued card
+            else:
+                statements.append(line)
+        for line in statements:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".include" and len(words) > 1:
+                if places_column(os.path.join(root, words[1].strip("'\"")), root, seen):
+                    return True
+            elif words[0][0] in "xX" and "column" in (word.lower() for word in words[1:]):
+                return True
+    return False
+
+
+def extracted_benches(config):
+    # benches whose runs hold the drawn column's extraction
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    drawn = any(cell.get("name") == "column" and cell.get("layout") for cell in settings.get("cell", []))
+    if not drawn:
+        return set()
+    return {bench["name"] for bench in settings.get("bench", [])
+            if "deck" in bench and places_column(os.path.join(root, bench["deck"]), root)}
 
 
 def limit(row):
@@ -60,9 +99,9 @@ def worst(row, figures):
     return pick(figures, key=lambda item: item[0])
 
 
-def table(rows, corners, found):
-    lines = ["| row | limit | unit | " + " | ".join(corners) + " | from |",
-             "|---|---|---|" + "---|" * len(corners) + "---|"]
+def table(rows, corners, found, extracted=frozenset()):
+    lines = ["| row | limit | unit | " + " | ".join(corners) + " | netlist (signoff) | column |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         if row.get("stretch"):
             continue
@@ -83,7 +122,8 @@ def table(rows, corners, found):
                 cells.append(f"{worst(row, figures)[0]:g}")
             sources.update(source for _, source in figures)
         lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(sources)) or 'not run'} |")
+                     + f" | {', '.join(sorted(sources)) or 'not run'} | "
+                     + ("extracted" if row["figure"].split(".")[0] in extracted else "") + " |")
     return lines
 
 
@@ -92,7 +132,7 @@ def main(argv):
     path = argv[2] if len(argv) > 2 else "build/signoff/ardpairsram/spec/values.csv"
     try:
         rows, corners = load(config)
-        print("\n".join(table(rows, corners, values(path))))
+        print("\n".join(table(rows, corners, values(path), extracted_benches(config))))
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

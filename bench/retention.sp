@@ -48,7 +48,7 @@ cq15 q15 0 20f
 set num_threads=1
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach pair 0 1 2 3 4 5 6 7
-    save v(xmacro.xarray.xc{$column}.xp{$pair}.q0) v(xmacro.xarray.xc{$column}.xp{$pair}.q1)
+    save v(xmacro.xarray.xc{$column}.xp{$pair}_q0) v(xmacro.xarray.xc{$column}.xp{$pair}_q1)
   end
 end
 save vmacro#branch v(high)
@@ -65,7 +65,7 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach pair 0 1 2 3 4 5 6 7
     foreach cell 0 1
       let level = 1e99
-      meas tran level find v(xmacro.xarray.xc{$column}.xp{$pair}.q{$cell}) at=199n
+      meas tran level find v(xmacro.xarray.xc{$column}.xp{$pair}_q{$cell}) at=199n
       echo "rec cell_p{$pair}r{$cell}_c{$column} $&level"
     end
   end

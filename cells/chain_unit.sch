@@ -50,86 +50,50 @@ C {devices/lab_pin.sym} 860 270 0 1 {name=l_M9_t lab=LEG}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l_M9_g lab=VDDP}
 C {devices/lab_pin.sym} 860 330 0 1 {name=l_M9_u lab=MID3}
 C {devices/lab_pin.sym} 860 300 0 1 {name=l_M9_b lab=VSS}
-T {third leg} 870 340 0 0 0.15 0.15 {}
+T {three legs: about 100 mV of split a unit on the drawn bitline} 870 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 300 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 270 0 1 {name=l_M10_t lab=MID3}
 C {devices/lab_pin.sym} 1140 300 0 0 {name=l_M10_g lab=VDDP}
 C {devices/lab_pin.sym} 1180 330 0 1 {name=l_M10_u lab=VSS}
 C {devices/lab_pin.sym} 1180 300 0 1 {name=l_M10_b lab=VSS}
 T {as M4} 1190 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M15 L=0.4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l_M15_t lab=LEG}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l_M15_g lab=VDDP}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l_M15_u lab=MID4}
-C {devices/lab_pin.sym} 220 500 0 1 {name=l_M15_b lab=VSS}
-T {as M3} 230 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 500 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 470 0 1 {name=l_M16_t lab=MID4}
-C {devices/lab_pin.sym} 500 500 0 0 {name=l_M16_g lab=VDDP}
-C {devices/lab_pin.sym} 540 530 0 1 {name=l_M16_u lab=VSS}
-C {devices/lab_pin.sym} 540 500 0 1 {name=l_M16_b lab=VSS}
-T {as M4} 550 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 500 0 0 {name=M17 L=0.4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 470 0 1 {name=l_M17_t lab=LEG}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l_M17_g lab=VDDP}
-C {devices/lab_pin.sym} 860 530 0 1 {name=l_M17_u lab=MID5}
-C {devices/lab_pin.sym} 860 500 0 1 {name=l_M17_b lab=VSS}
-T {as M3} 870 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 500 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 470 0 1 {name=l_M18_t lab=MID5}
-C {devices/lab_pin.sym} 1140 500 0 0 {name=l_M18_g lab=VDDP}
-C {devices/lab_pin.sym} 1180 530 0 1 {name=l_M18_u lab=VSS}
-C {devices/lab_pin.sym} 1180 500 0 1 {name=l_M18_b lab=VSS}
-T {as M4} 1190 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M19 L=0.4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l_M19_t lab=LEG}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l_M19_g lab=VDDP}
-C {devices/lab_pin.sym} 220 730 0 1 {name=l_M19_u lab=MID6}
-C {devices/lab_pin.sym} 220 700 0 1 {name=l_M19_b lab=VSS}
-T {six legs: about 100 mV of split a unit} 230 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 700 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 670 0 1 {name=l_M20_t lab=MID6}
-C {devices/lab_pin.sym} 500 700 0 0 {name=l_M20_g lab=VDDP}
-C {devices/lab_pin.sym} 540 730 0 1 {name=l_M20_u lab=VSS}
-C {devices/lab_pin.sym} 540 700 0 1 {name=l_M20_b lab=VSS}
-T {as M4} 550 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 700 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 670 0 1 {name=l_M7_t lab=OUT}
-C {devices/lab_pin.sym} 820 700 0 0 {name=l_M7_g lab=SLOW}
-C {devices/lab_pin.sym} 860 730 0 1 {name=l_M7_u lab=N3}
-C {devices/lab_pin.sym} 860 700 0 1 {name=l_M7_b lab=VSS}
-T {restoring NAND, one input high: edges as a mux output} 870 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 700 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 670 0 1 {name=l_M8_t lab=N3}
-C {devices/lab_pin.sym} 1140 700 0 0 {name=l_M8_g lab=VDDP}
-C {devices/lab_pin.sym} 1180 730 0 1 {name=l_M8_u lab=VSS}
-C {devices/lab_pin.sym} 1180 700 0 1 {name=l_M8_b lab=VSS}
-T {as M7, gate high} 1190 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M13 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 870 0 1 {name=l_M13_t lab=VDDP}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l_M13_g lab=SLOW}
-C {devices/lab_pin.sym} 220 930 0 1 {name=l_M13_u lab=OUT}
-C {devices/lab_pin.sym} 220 900 0 1 {name=l_M13_b lab=VDDP}
-T {restoring p, as the mux output} 230 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 900 0 0 {name=M14 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 870 0 1 {name=l_M14_t lab=VDDP}
-C {devices/lab_pin.sym} 500 900 0 0 {name=l_M14_g lab=VDDP}
-C {devices/lab_pin.sym} 540 930 0 1 {name=l_M14_u lab=OUT}
-C {devices/lab_pin.sym} 540 900 0 1 {name=l_M14_b lab=VDDP}
-T {gate high, drain load as the mux} 550 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 870 0 1 {name=l_M11_t lab=VSS}
-C {devices/lab_pin.sym} 820 900 0 0 {name=l_M11_g lab=OUT}
-C {devices/lab_pin.sym} 860 930 0 1 {name=l_M11_u lab=VSS}
-C {devices/lab_pin.sym} 860 900 0 1 {name=l_M11_b lab=VSS}
-T {dummy gate: each chain node drives two inputs} 870 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 900 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 870 0 1 {name=l_M12_t lab=VDDP}
-C {devices/lab_pin.sym} 1140 900 0 0 {name=l_M12_g lab=OUT}
-C {devices/lab_pin.sym} 1180 930 0 1 {name=l_M12_u lab=VDDP}
-C {devices/lab_pin.sym} 1180 900 0 1 {name=l_M12_b lab=VDDP}
-T {as M11} 1190 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1100 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1070 0 1 {name=l_C1_t lab=SLOW}
-C {devices/lab_pin.sym} 200 1130 0 1 {name=l_C1_u lab=VSS}
-T {MIM as on the bitline: tracks its capacitance} 230 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 1 {name=l_M7_t lab=OUT}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l_M7_g lab=SLOW}
+C {devices/lab_pin.sym} 220 530 0 1 {name=l_M7_u lab=N3}
+C {devices/lab_pin.sym} 220 500 0 1 {name=l_M7_b lab=VSS}
+T {restoring NAND, one input high: edges as a mux output} 230 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 500 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 470 0 1 {name=l_M8_t lab=N3}
+C {devices/lab_pin.sym} 500 500 0 0 {name=l_M8_g lab=VDDP}
+C {devices/lab_pin.sym} 540 530 0 1 {name=l_M8_u lab=VSS}
+C {devices/lab_pin.sym} 540 500 0 1 {name=l_M8_b lab=VSS}
+T {as M7, gate high} 550 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 500 0 0 {name=M13 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 470 0 1 {name=l_M13_t lab=VDDP}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l_M13_g lab=SLOW}
+C {devices/lab_pin.sym} 860 530 0 1 {name=l_M13_u lab=OUT}
+C {devices/lab_pin.sym} 860 500 0 1 {name=l_M13_b lab=VDDP}
+T {restoring p, as the mux output} 870 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 500 0 0 {name=M14 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 470 0 1 {name=l_M14_t lab=VDDP}
+C {devices/lab_pin.sym} 1140 500 0 0 {name=l_M14_g lab=VDDP}
+C {devices/lab_pin.sym} 1180 530 0 1 {name=l_M14_u lab=OUT}
+C {devices/lab_pin.sym} 1180 500 0 1 {name=l_M14_b lab=VDDP}
+T {gate high, drain load as the mux} 1190 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l_M11_t lab=VSS}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l_M11_g lab=OUT}
+C {devices/lab_pin.sym} 220 730 0 1 {name=l_M11_u lab=VSS}
+C {devices/lab_pin.sym} 220 700 0 1 {name=l_M11_b lab=VSS}
+T {dummy gate: each chain node drives two inputs} 230 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 700 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l_M12_t lab=VDDP}
+C {devices/lab_pin.sym} 500 700 0 0 {name=l_M12_g lab=OUT}
+C {devices/lab_pin.sym} 540 730 0 1 {name=l_M12_u lab=VDDP}
+C {devices/lab_pin.sym} 540 700 0 1 {name=l_M12_b lab=VDDP}
+T {as M11} 550 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 700 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 670 0 1 {name=l_C1_t lab=SLOW}
+C {devices/lab_pin.sym} 840 730 0 1 {name=l_C1_u lab=VSS}
+T {MIM as on the bitline: tracks its capacitance} 870 740 0 0 0.15 0.15 {}

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before design work, by reviewers who saw only the requirements and the
 plan and worked concrete cases through it. The first review found R1 to R9; the plan was fixed before
-any circuit was drawn. The second found S1 to S4 in the fixed plan. Each entry below is a case that
+any circuit was drawn. The second found S1 to S4 in the fixed plan. A review of the first circuit
+found R10 to R17, before the column was drawn. Each entry below is a case that
 held for the plan, with the fix that the design carries and the test or run that covers it.
 
 .. list-table::
@@ -118,3 +119,59 @@ held for the plan, with the fix that the design carries and the test or run that
        open, on the pending list.
      - chain bench at every corner: split at every code; rows trim_code0, trim_step_min,
        trim_step_max, wordline_off_at_sae.
+   * - R10
+     - The margin-read capacitors were VPP capacitors that Magic does not extract, so the drawn column
+       could not match its schematic and a missing contact could not fail LVS.
+     - high
+     - Margin-read and dummy capacitors are unit MIMs (cap_mim_m3_1, 1 x 1 um), which Magic extracts
+       and netgen compares.
+     - lvs of the column, alone and abutted; planted fault tests/faults/bitline_contact.patch fails it.
+   * - R11
+     - With a VPP margin-read capacitor and a MIM bitline load, the offset spreads 1.57 times over the
+       passive crossings against the window's 1.5.
+     - medium
+     - The bitline's added load is eight of the same MIM units, so the capacitor and the added load
+       move together; the drawn wire is the rest of the bitline.
+     - margin bench at the five corners (row margin_offset) and at the crossings (Crossing corners).
+   * - R12
+     - Two columns at their pitch put the MIM loads' capm and bottom plates closer than the rules allow,
+       which one column alone does not show.
+     - medium
+     - The layout script also builds two abutted columns; the plate's metal3 keeps 1.34 um from the
+       next column's dummy capm.
+     - drc of column_abutted in signoff/column.toml.
+   * - R13
+     - With the column extracted, mismatch rows, the column configuration and a trim search in the power
+       run, CI grows past 75 minutes and the macro at ss_cold past its time-out.
+     - medium
+     - The macro's mode tests start the edge after the search is done; the macro may step 1 ns between
+       accesses; the margin bench steps 10 ps at most; the supply run has five writes and five reads a
+       phase; the run count follows the measured peak memory of a macro-level run.
+     - run times of every bench in the CI log (README, CPU time).
+   * - R14
+     - A word-line driver that drives one column's 4 fF has a fast edge and no pair skew, so the column
+       alone reads a better ratio than the array's far column.
+     - medium
+     - bench/column_read.sp drives the drawn column's word lines through the decoder's pair gate and
+       drivers, with the other fifteen columns' extracted word-line load, and reads the far column.
+     - column_read at every corner in signoff/column.toml, printing edge_ps and skew_ps beside the
+       bitline bench's.
+   * - R15
+     - The leaf schematics were grids of devices joined by labels, typed out from Python tables.
+     - medium
+     - bitpair, precharge, sense_amp and write_driver are drawn in xschem in their topology, with the
+       reason for each size beside the device; the other leaf cells follow.
+     - lvs of the column against them; each schematic netlisted by the Makefile.
+   * - R16
+     - The supply current was taken at code 7, away from the searched code of every other row.
+     - medium
+     - The supply run settles a code with the trim search, alternates writes and reads there, then
+       repeats at code 7.
+     - power bench: code, i_avg_ua (row supply_current), i_code7_ua (reported), read_errors.
+   * - R17
+     - That the addressed block's select lines settle before the word line rises was shown only by the
+       function row.
+     - medium
+     - A project row at every corner: from the last of the block's select lines (even, odd, pair) to
+       reach 90% at its far driver, to the word line's 10% point, at least 100 ps.
+     - macro bench, block change at step 17; row block_select_margin.

@@ -82,6 +82,13 @@ Still 8 uA over. What remains is mostly the word-line drivers, which the 40 ps e
 high-speed ratio sets, the full-swing write bitlines, and a code-7 read split near 1 V. The row
 stays on the pending list with 258 uA.
 
+The review of the first circuit found that these runs read at code 7, away from the searched code
+of every other row (R16). The power run now settles a code with the trim search and alternates
+writes and reads there, then at code 7. This corrects the condition and is not a fourth attempt.
+With the column extracted and eight MIM loads a bitline, at tt (power bench, `signoff sim ... power
+--corner tt`): code 2, 252.0 uA, and 275.4 uA at code 7, no read wrong. The row stays on the
+pending list with 252.0 uA.
+
 Trim steps outside the budget
 -----------------------------
 
@@ -117,3 +124,70 @@ In CI the whole-macro run ended with exit code -9 after 15 minutes. The kernel h
 kit's continuous models give every device its own copy of the binned model cards, so a run of the
 whole macro holds 3 to 4 GB (3.1 GB seen in CI, 4.1 GB at most in a timed run at tt), and signoff
 started one run a core. Fix: ``make check`` caps signoff's run count at the free memory over 5 GB.
+
+Bitline loads of the margin-read capacitor's type moved the trim steps
+------------------------------------------------------------------------
+
+Making the bitline's added load MIM units, as the margin-read capacitor is, brought the schematic
+bitline to 64 fF. The cell splits it more slowly, so each chain unit's delay gives less split: the
+trim step fell to 65.8 mV at fs_hot with six starving legs a unit (CI run of the chain bench), under
+the 80 mV floor. Fix: three legs a unit, which lengthens its delay by about half. On the extracted
+column with eight loads (chain bench, one run a corner, `signoff sim ... chain`), the steps run from
+85.8 mV (fs_hot) to 235 mV (tt, the first step, as before).
+
+Margin-read offset lost on the extracted column
+-----------------------------------------------
+
+With the column drawn and extracted, the margin bench gave 43.9 mV at tt against 73.0 mV on the
+schematic, while a step of the plate alone moved the bitline split by 64.5 mV. Runs of the margin
+deck on edited copies of the extraction, at tt: with every wiring capacitor removed, 89.8 mV; with
+only the plate's couplings removed, 60.6 mV; with only the sense outputs' couplings to the
+bitlines removed, 47.7 mV. The plate ran on metal2 beside SOB for 5 um (0.54 fF): its fall kicked
+SOB down just before SAE, and what the reset device had not restored favoured reading a 1, against
+the margin-read. The drawn wire also made each bitline about 10 fF heavier than the schematic's
+estimate. Fix: the plate goes down on metal3, away from SOB, and its old metal2 track is a VSS
+shield, so SOB keeps its static load (plate to SOB 0.22 fF); the bitline loads go from fifteen MIM
+units to eight. On the extraction (margin bench, one run a corner): 76.5 mV at tt, 74.7 at ss_cold,
+73.4 at ff_hot, 63.9 at fs_hot and 68.5 at sf_cold.
+
+Cell nodes named through the hierarchy
+--------------------------------------
+
+The benches set and read cells as xcol.xp0.q0 or xarray.xc0.xp0.q0. The extraction is flat, with
+the pair's node named xp0_q0, and signoff maps only a name written out in a deck, not one built in
+a control loop or reached through the array; the .ic lines gave syntax errors and the probes no
+vector. Fix: the benches and bench/cell_state.py name the flat nodes (xcol.xp0_q0,
+xarray.xc0.xp0_q0), since the column is always simulated as its extraction.
+
+Status read at the stop time
+----------------------------
+
+In CI the macro bench gave no value at three corners: the measure of each status output at the last
+time point ('find ... at=' the time where 'stop when' ended the run) found nothing. Fix: the deck
+reads the last point of each vector directly.
+
+Supply run over its time-out
+----------------------------
+
+The supply run of twenty writes and reads at each code had not finished after 20 minutes in CI.
+Fix: four writes and four reads at each code; the current is the mean over eight cycles.
+
+Whole-macro run over 20 minutes with the column extracted
+---------------------------------------------------------
+
+The macro bench at ss_cold, with the column extracted and its mode tests started the edge after
+the search, took 24.9 minutes with six to eight other runs on the 8 cores (`signoff sim ... macro
+--corner ss_cold`, timed with /usr/bin/time, peak 3.17 GB), and 26.5 minutes at tt; the review asks
+for no run over 20 minutes. A 100 ns window of the run at ss_cold spends 83 of its 113 s of
+transient time loading devices: 1000 accepted and 353 rejected points, 6000 iterations of about
+14 ms each. Tried on that window or on the first 300 ns, each against the same deck:
+
+1. A 1 ns step limit between accesses (tmax): 375 s instead of 411 s for 300 ns. Kept.
+2. trtol 12, newtrunc, itl4 40 and 100: the same points and iterations as without them.
+3. reltol 3e-3: 6% fewer iterations, but no fewer seconds (137 s against 135 s). Dropped.
+4. chgtol 1e-13: 42% fewer seconds, but in a whole run at tt it moved the read access by 160 ps
+   (2.237 to 2.397 ns), the split by 21 mV and the block-select margin by 26 ps. Dropped.
+
+The schedule itself is what the function row asks for (a search, then a checkerboard and its
+inverse on four rows in each of three modes). The macro keeps its 30-minute time-out, and the run
+times of the CI run are in the README.

@@ -7,7 +7,7 @@ Run `python3 spice/array_netlist.py` after a change here; array.spice is generat
 import os
 
 ROWS = COLUMNS = 16
-SEGMENT_OHM = 3.6  # one column pitch of met1: 4 um, 29 squares
+SEGMENT_OHM = 2.9  # one column pitch of the drawn word line: 5.27 um of 0.23 um met1, 23 squares
 HERE = os.path.dirname(os.path.abspath(__file__))
 FET = "nf=1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1"
 
@@ -51,7 +51,7 @@ def netlist():
         lines.append(f"xc{column} " + " ".join(f"wl{row}_col{column}" for row in range(ROWS)))
         lines.append(f"+ CTRL0 CTRL1 PREB SAE MRS WEN D{column} SO{column} SOB{column} VDD VDDP VSS column")
     lines += ["", "* WORD-LINE WIRE",
-              "* One column pitch of met1 a segment. The column holds the segment's capacitance."]
+              "* One column pitch of met1 a segment. The column's extraction holds its capacitance."]
     for row in range(ROWS):
         lines.append(f"rwl{row}_0 WL{row} wl{row}_col0 {SEGMENT_OHM:g}")
         for column in range(1, COLUMNS):

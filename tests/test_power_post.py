@@ -13,7 +13,7 @@ def log(searched=-115e-6, code7=-130e-6, supply=1.8, flip=None, status=None, sto
     bits.update(status or {})
     lines += [f"rec {name} {value * supply}" for name, value in bits.items()]
     for phase in (0, 1):
-        for row in range(10):
+        for row in range(power_post.READS):
             word = power_post.expected(phase, row)
             for bit in range(16):
                 high = bool(word >> bit & 1) != (flip == (phase, row, bit))
@@ -40,7 +40,7 @@ class PowerTest(unittest.TestCase):
 
     def test_one_wrong_bit_in_either_phase(self):
         self.assertEqual(power_post.compute(records.parse(log(flip=(0, 3, 7))))["read_errors"], 1)
-        self.assertEqual(power_post.compute(records.parse(log(flip=(1, 9, 0))))["read_errors"], 1)
+        self.assertEqual(power_post.compute(records.parse(log(flip=(1, 3, 0))))["read_errors"], 1)
 
     def test_reversed_current_fails(self):
         with self.assertRaises(records.RecordError):
@@ -55,7 +55,7 @@ class PowerTest(unittest.TestCase):
             power_post.compute(records.parse(log(stopped=0)))
 
     def test_missing_bit_fails(self):
-        lines = [line for line in log() if not line.startswith("rec q_p1_r9_b15 ")]
+        lines = [line for line in log() if not line.startswith("rec q_p1_r3_b15 ")]
         with self.assertRaises(records.RecordError):
             power_post.compute(records.parse(lines))
 

@@ -37,9 +37,24 @@ class ResultsTableTest(unittest.TestCase):
             "bitline_split,tt,386,mV,schematic", "bitline_split,ss_cold,294,mV,schematic",
             "margin_offset,tt,79.2,mV,schematic", "margin_offset,ss_cold,77.6,mV,schematic",
             "supply_current,tt,258.1,uA,schematic"])
-        self.assertEqual(table[2], "| read_access | <= 6 | ns | 2.1 | 3.1 | schematic |")
-        self.assertEqual(table[3], "| bitline_split | >= 100 | mV | 386 | 294 | schematic |")
-        self.assertEqual(table[5], "| supply_current | <= 250 | uA | 258.1 |  | schematic |")
+        self.assertEqual(table[2], "| read_access | <= 6 | ns | 2.1 | 3.1 | schematic |  |")
+        self.assertEqual(table[3], "| bitline_split | >= 100 | mV | 386 | 294 | schematic |  |")
+        self.assertEqual(table[5], "| supply_current | <= 250 | uA | 258.1 |  | schematic |  |")
+
+    def test_extracted_bench_is_marked(self):
+        path = write_csv(["read_access,tt,2.1,ns,schematic", "margin_offset,tt,79.2,mV,schematic"])
+        try:
+            table = results_table.table(ROWS, CORNERS, results_table.values(path), {"macro"})
+        finally:
+            os.remove(path)
+        self.assertTrue(table[2].endswith("| schematic | extracted |"))
+        self.assertTrue(table[4].endswith("| schematic |  |"))
+
+    def test_config_names_the_benches_that_place_the_column(self):
+        root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+        benches = results_table.extracted_benches(os.path.join(root, "signoff", "ardpairsram.toml"))
+        self.assertIn("macro", benches)  # through spice/array.spice
+        self.assertIn("margin", benches)  # its own instance, on a continued card
 
     def test_worst_of_samples_in_either_order(self):
         for order in ((2.0, 2.5), (2.5, 2.0)):

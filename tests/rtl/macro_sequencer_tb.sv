@@ -7,7 +7,7 @@ module macro_sequencer_tb;
     localparam int CASES = 12;
     localparam int LAST_EDGE = 72;
     localparam int NONE = 8;
-    localparam int SUPPLY_STEPS = 20;
+    localparam int SUPPLY_STEPS = 8;
 
     // CASES
     // The schedule's step 0 is on edge 8 + 2 * THRESHOLD once the search is done, and on
@@ -18,7 +18,7 @@ module macro_sequencer_tb;
         NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN, NO_FAULT
     };
     localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 35, 16, 59, 48, 0, 0, 0, 0, 0};
-    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 20};
+    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 8};
     localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3, 3};
     localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0};
     localparam int FIRST_EDGES [CASES] = '{12, 8, 20, 12, 12, 12, 12, 22, 22, 12, 12, 12};

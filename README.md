@@ -80,13 +80,15 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make macro     # the main job: netlists, cosimulation library, then the whole macro at tt
     .ci/run        # what CI runs: packages, build, unit and logic tests, then `make check`
 
-`make check` builds everything from source, runs the Python and Verilator tests, and then
-`signoff run signoff/ardpairsram.toml`, whole. A run of the whole macro holds 3 to 4 GB, so
-`make check` lets signoff start only as many runs at once as the free memory holds at 5 GB each
+`make check` builds everything from source (`make layout` writes the column's GDS under build/),
+runs the Python and Verilator tests, and then `signoff run signoff/column.toml` (the drawn column
+alone: DRC, LVS, extraction and its read bench) and `signoff run signoff/ardpairsram.toml`, each
+whole. `make crossings` runs the shortest bench of each block at four crossing corners, outside CI. A run of the whole macro holds over 3 GB (3.17 GB at most, timed at ss_cold), so
+`make check` lets signoff start only as many runs at once as the free memory holds at 3.6 GB each
 (`SIGNOFF_JOBS`). `.ci/run` then prints the run time of each bench and `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with its Verilator code model, xschem, Verilator and the SKY130 PDK under `PDK_ROOT`. Only a run whose
+with its Verilator code model, xschem, Verilator, Magic and the SKY130 PDK under `PDK_ROOT`. Only a run whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -137,13 +139,15 @@ passes or the first pass is code 7.
 
 | path | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, typed out by `cells/typeset.py` from the device tables in `cells/*_cells.py` |
+| cells/ | leaf cells as xschem schematics: the column's four (bitpair, precharge, sense_amp, write_driver) drawn by hand, the others typed out by `cells/typeset.py` from the device tables in `cells/*_cells.py` |
 | spice/ | the blocks above them: column, array (typed out by `spice/array_netlist.py`), decoder, delay_chain, control, io, and the top ardpairsram |
+| layout/ | the column's layout as a Magic Tcl script, and the two-column netlist that its abutment check compares |
+| crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` (doc/corners.rst) |
 | rtl/ | the trim search and its d_cosim wrapper |
 | bench/ | ngspice decks, their post scripts, the macro bench's sequencer |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, Verilator tests, planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, crossing corners, the layout's picture |
 
 The cosimulated sequencer and trim search use ports of 32 bits or less: ngspice's Verilator shim
 loses the top bits of a wider port, so each wrapper has two input and two output vectors, in the order
