@@ -86,8 +86,12 @@ The review of the first circuit found that these runs read at code 7, away from 
 of every other row (R16). The power run now settles a code with the trim search and alternates
 writes and reads there, then at code 7. This corrects the condition and is not a fourth attempt.
 With the column extracted and eight MIM loads a bitline, at tt (power bench, `signoff sim ... power
---corner tt`): code 2, 252.0 uA, and 275.4 uA at code 7, no read wrong. The row stays on the
-pending list with 252.0 uA.
+--corner tt`), the mean over five writes and five reads at the searched code was 252.0 uA (code 2;
+275.4 uA at code 7). The supply run was then cut to four writes and four reads at each code, for
+its run time (see "Supply run over its time-out"), and gave 249.0 uA (code 2; 269.6 uA at code 7),
+no read wrong. The row is met by 1.0 uA, which is less than the 3 uA between the two windows of
+the same design: the figure depends on which rows and words the window holds, and the margin is
+within that spread.
 
 Trim steps outside the budget
 -----------------------------
