@@ -103,7 +103,7 @@ module macro_sequencer #(
     endfunction
 
     // SUPPLY SCHEDULE
-    // Row r is written and then read, r = 0..9; the second phase writes the inverse.
+    // Row r is written and then read, r = 0..3; the second phase writes the inverse.
     function automatic step_t supply_step(input int step);
         logic [15:0] word;
         int row;

@@ -2,7 +2,8 @@ ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer, built for the supply run, runs the trim search
 * from edge 2, then from the edge after the search is seen done alternates a write of row r and its read
 * (r = 0..3) at the searched code, schedule steps 0..7, and the same with the inverse words at code 7,
-* steps 8..15. Four of each keep the run under 20 minutes at the typical corner. The macro has a supply of its own, so the host's buffers stay out of the figure.
+* steps 8..15. Four of each keep the run under 20 minutes at the typical corner. The macro has a
+* supply of its own, so the host's buffers stay out of the figure.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps

@@ -11,19 +11,19 @@ C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=BLOCK}
 C {devices/opin.sym} 0 120 0 0 {name=p4 lab=Y}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VDDP}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l_M1_t lab=YB}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l_M1_g lab=A}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l_M1_u lab=N1}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l_M1_b lab=VSS}
-T {row select, static in an access} 230 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {row select: pulls down the output p's 6 um gate} 230 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l_M2_t lab=YB}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l_M2_g lab=BOTH}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l_M2_u lab=N1}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l_M2_b lab=VSS}
 T {as M1} 550 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 70 0 1 {name=l_M3_t lab=N1}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l_M3_g lab=BLOCK}
 C {devices/lab_pin.sym} 860 130 0 1 {name=l_M3_u lab=VSS}
@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 860 270 0 1 {name=l_M7_t lab=Y}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l_M7_g lab=YB}
 C {devices/lab_pin.sym} 860 330 0 1 {name=l_M7_u lab=VSS}
 C {devices/lab_pin.sym} 860 300 0 1 {name=l_M7_b lab=VSS}
-T {8 drivers on a 25 um line} 870 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 300 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 drivers on a 25 um line; the fall only deselects} 870 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 300 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 270 0 1 {name=l_M8_t lab=VDDP}
 C {devices/lab_pin.sym} 1140 300 0 0 {name=l_M8_g lab=YB}
 C {devices/lab_pin.sym} 1180 330 0 1 {name=l_M8_u lab=Y}
 C {devices/lab_pin.sym} 1180 300 0 1 {name=l_M8_b lab=VDDP}
-T {twice the n} 1190 340 0 0 0.15 0.15 {}
+T {rise: 8 drivers' 13 um gates settle 100 ps before the word line at sf_cold} 1190 340 0 0 0.15 0.15 {}

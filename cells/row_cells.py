@@ -26,14 +26,14 @@ CELLS["dec_nand3"] = ([("A", "in"), ("B", "in"), ("C", "in"), ("Y", "out"), ("VD
 ])
 
 CELLS["dec_select"] = ([("A", "in"), ("BOTH", "in"), ("BLOCK", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
-    ("M1", "n", "YB", "A", "N1", "VSS", 0.84, 0.15, 1, "row select, static in an access"),
-    ("M2", "n", "YB", "BOTH", "N1", "VSS", 0.84, 0.15, 1, "as M1"),
-    ("M3", "n", "N1", "BLOCK", "VSS", "VSS", 0.84, 0.15, 1, "block: the idle block's lines stay low as A0 moves"),
+    ("M1", "n", "YB", "A", "N1", "VSS", 1.68, 0.15, 1, "row select: pulls down the output p's 6 um gate"),
+    ("M2", "n", "YB", "BOTH", "N1", "VSS", 1.68, 0.15, 1, "as M1"),
+    ("M3", "n", "N1", "BLOCK", "VSS", "VSS", 1.68, 0.15, 1, "block: the idle block's lines stay low as A0 moves"),
     ("M4", "p", "N2", "A", "VDDP", "VDDP", 1.68, 0.15, 1, "two in series"),
     ("M5", "p", "YB", "BOTH", "N2", "VDDP", 1.68, 0.15, 1, "as M4"),
     ("M6", "p", "YB", "BLOCK", "VDDP", "VDDP", 0.84, 0.15, 1, "block off"),
-    ("M7", "n", "Y", "YB", "VSS", "VSS", 1, 0.15, 1, "8 drivers on a 25 um line"),
-    ("M8", "p", "Y", "YB", "VDDP", "VDDP", 2, 0.15, 1, "twice the n"),
+    ("M7", "n", "Y", "YB", "VSS", "VSS", 1, 0.15, 1, "8 drivers on a 25 um line; the fall only deselects"),
+    ("M8", "p", "Y", "YB", "VDDP", "VDDP", 6, 0.15, 1, "rise: 8 drivers' 13 um gates settle 100 ps before the word line at sf_cold"),
 ])
 CELLS["dec_wlen_input"] = ([("A", "in"), ("Y", "out"), ("VDDP", "io"), ("VSS", "io")], [
     ("M1", "n", "YB", "A", "VSS", "VSS", 1.26, 0.15, 1, "light load on the control's WLEN gate"),

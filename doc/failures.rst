@@ -89,7 +89,7 @@ With the column extracted and eight MIM loads a bitline, at tt (power bench, `si
 --corner tt`), the mean over five writes and five reads at the searched code was 252.0 uA (code 2;
 275.4 uA at code 7). The supply run was then cut to four writes and four reads at each code, for
 its run time (see "Supply run over its time-out"), and gave 249.0 uA (code 2; 269.6 uA at code 7),
-no read wrong. The row is met by 1.0 uA, which is less than the 3 uA between the two windows of
+no read wrong (249.4 uA after the row-select change in "Block-select margin under 100 ps"). The row is met by 0.6 uA, less than the 3 uA between the two windows of
 the same design: the figure depends on which rows and words the window holds, and the margin is
 within that spread.
 
@@ -195,3 +195,13 @@ transient time loading devices: 1000 accepted and 353 rejected points, 6000 iter
 The schedule itself is what the function row asks for (a search, then a checkerboard and its
 inverse on four rows in each of three modes). The macro keeps its 30-minute time-out, and the run
 times of the CI run are in the README.
+
+Block-select margin under 100 ps
+--------------------------------
+
+In the CI run of commit 71846fc the block-select margin (R17) was 21 ps at sf_cold and 95 ps at
+ff_hot, against at least 100 ps; at sf_cold the word line started only once its row-select line had
+risen. Each row-select line carries eight word-line drivers' select gates (13 um each) on 25 um of
+metal2, and its inverter had a 2 um PMOS. Fix: a 6 um PMOS, and the stage before it doubled to
+1.68 um. Rerun of the macro bench (one run a corner): 529 ps at sf_cold and 367 ps at ff_hot; the
+supply run at tt drew 249.4 uA, 0.4 uA more.
