@@ -64,7 +64,9 @@ Every figure below is from the drawn column's extraction (capacitance only) with
 schematics, in the tree that became the commit after 64dc2fc: the plate of the margin-read
 capacitor on metal3, eight MIM loads a bitline, three starving legs a chain unit. They come from
 ``make crossings SIGNOFF_JOBS=2``, that is ``signoff run crossings/crossings.toml -j 2``, started
-on 2026-12-24 at 15:57 UTC, whose spec check took 1568 s. Bold figures miss their row.
+on 2026-12-24 at 15:57 UTC, whose spec check took 1568 s. The row-select inverter was enlarged
+after it. These benches set the address well before the word line's enable, so the change is not
+expected to move their figures; they were not rerun. Bold figures miss their row.
 
 .. list-table::
    :header-rows: 1

@@ -89,9 +89,9 @@ With the column extracted and eight MIM loads a bitline, at tt (power bench, `si
 --corner tt`), the mean over five writes and five reads at the searched code was 252.0 uA (code 2;
 275.4 uA at code 7). The supply run was then cut to four writes and four reads at each code, for
 its run time (see "Supply run over its time-out"), and gave 249.0 uA (code 2; 269.6 uA at code 7),
-no read wrong (249.4 uA after the row-select change in "Block-select margin under 100 ps"). The row is met by 0.6 uA, less than the 3 uA between the two windows of
-the same design: the figure depends on which rows and words the window holds, and the margin is
-within that spread.
+no read wrong; 249.4 uA after the row-select change in "Block-select margin under 100 ps". The
+row is met by 0.6 uA, less than the 3 uA between the two windows of the same design: the figure
+depends on which rows and words the window holds, and the margin is within that spread.
 
 Trim steps outside the budget
 -----------------------------
@@ -136,8 +136,8 @@ Making the bitline's added load MIM units, as the margin-read capacitor is, brou
 bitline to 64 fF. The cell splits it more slowly, so each chain unit's delay gives less split: the
 trim step fell to 65.8 mV at fs_hot with six starving legs a unit (CI run of the chain bench), under
 the 80 mV floor. Fix: three legs a unit, which lengthens its delay by about half. On the extracted
-column with eight loads (chain bench, one run a corner, `signoff sim ... chain`), the steps run from
-85.8 mV (fs_hot) to 235 mV (tt, the first step, as before).
+column with eight loads (chain bench in the CI run of commit 604b343), the steps run from 86.1 mV
+(fs_hot) to 235.0 mV (tt, the first step, as before).
 
 Margin-read offset lost on the extracted column
 -----------------------------------------------
@@ -151,8 +151,8 @@ SOB down just before SAE, and what the reset device had not restored favoured re
 the margin-read. The drawn wire also made each bitline about 10 fF heavier than the schematic's
 estimate. Fix: the plate goes down on metal3, away from SOB, and its old metal2 track is a VSS
 shield, so SOB keeps its static load (plate to SOB 0.22 fF); the bitline loads go from fifteen MIM
-units to eight. On the extraction (margin bench, one run a corner): 76.5 mV at tt, 74.7 at ss_cold,
-73.4 at ff_hot, 63.9 at fs_hot and 68.5 at sf_cold.
+units to eight. On the extraction (margin bench in the CI run of commit 71846fc): 76.3 mV at tt,
+74.9 at ss_cold, 72.6 at ff_hot, 63.9 at fs_hot and 68.2 at sf_cold.
 
 Cell nodes named through the hierarchy
 --------------------------------------

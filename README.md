@@ -21,57 +21,77 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-Every figure below is from the schematic: transistor-level netlists of each block, with estimated
-wire loads and no extracted layout. None comes from a model. The run is `.ci/run` on a clean clone of
-commit d897649 (2026-12-24), whose output ends with this table, typed out by
-`bench/results_table.py` from signoff's `values.csv`; each cell is the worst value at that corner,
-or the range where a row has two bounds. The dependable rows are the worst of 40 mismatch samples at
-tt, 125 C and 1.62 V.
+The run is `.ci/run` on a clean clone of commit 604b343 (2026-12-24), whose output ends with these
+tables, typed out by `bench/results_table.py` from signoff's `values.csv`; each cell is the worst
+value at that corner, or the range where a row has two bounds. None comes from a model. Every
+block is simulated at transistor level; the column is its extraction from the drawn layout
+(capacitance only) wherever the last column says extracted, and the other blocks are their
+schematics. signoff's own netlist column says 'schematic' in the main configuration, where most
+blocks are schematics, and 'layout' in the column's. The dependable rows are the worst of 40 mismatch samples at tt,
+125 C and 1.62 V; write_margin and read_upsets_fs_hot count errors over 40 samples.
 
-| row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | from |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic |
-| function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic |
-| read_access | <= 6 | ns | 2.129 | 3.104 | 1.666 | 2.762 | 2.61 | schematic |
-| bitline_split | >= 100 | mV | 386.14 | 314.31 | 341.65 | 219.67 | 472.68 | schematic |
-| highspeed_ratio | <= 0.65 |  | 0.582808 | 0.573047 | 0.593745 | 0.557861 | 0.602362 | schematic |
-| dependable_ratio | <= 0.7 |  | 0.63815 |  |  |  |  | schematic |
-| dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic |
-| wake | <= 30 | ns | 22.5963 | 23.7655 | 21.9641 | 23.1391 | 23.1331 | schematic |
-| retention_current | <= 15 | uA |  |  | 1.58107 |  |  | schematic |
-| supply_current | <= 250 | uA | 258.065 |  |  |  |  | schematic |
-| margin_offset | >= 60 and <= 90 | mV | 79.238 | 77.627 | 76.505 | 70.384 | 71.674 | schematic |
-| model_agreement | <= 15 | % | no value | no value | no value | no value | no value | not run |
-| model_read_access | <= 6 | ns | no value | no value | no value | no value | no value | not run |
-| trim_bench | <= 0 |  | no value |  |  |  |  | not run |
-| trim_cases | >= 9 |  | no value |  |  |  |  | not run |
-| reset_test | <= 0 |  | no value |  |  |  |  | not run |
-| flow_violations | <= 0 |  | no value |  |  |  |  | not run |
-| flow_setup_slow | >= 0 | ns | no value |  |  |  |  | not run |
-| flow_hold_slow | >= 0 | ns | no value |  |  |  |  | not run |
-| flow_setup_fast | >= 0 | ns | no value |  |  |  |  | not run |
-| flow_hold_fast | >= 0 | ns | no value |  |  |  |  | not run |
-| wake_later_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| power_reads | <= 0 | bits | 0 |  |  |  |  | schematic |
-| retention_data | <= 0 | cells |  |  | 0 |  |  | schematic |
-| powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |
-| wordline_edge | <= 40 | ps | 26.03 | 32.66 | 25.9 | 33.04 | 31.01 | schematic |
-| pair_skew | <= 5 | ps | 0 | 0 | 0 | 0 | 0 | schematic |
-| trim_code0 | <= 60 | mV | 0.204255 | 173.118 | 0.108579 | 0.00880063 | 293.353 | schematic |
-| trim_step_min | >= 80 | mV | 105.808 | 97.852 | 119.277 | 80.124 | 110.68 | schematic |
-| trim_step_max | <= 150 | mV | 253.917 | 140.15 | 206.532 | 130.184 | 184.711 | schematic |
-| wordline_off_at_sae | <= 300 | mV | -0.0722516 | 0.0420812 | 0.341164 | 0.233245 | 0.0815392 | schematic |
+The column alone (`signoff/column.toml`), word lines from the decoder's schematics and the other
+fifteen columns' extracted load:
 
-The trim search settled on code 2 at tt, ff_hot and fs_hot, and on code 1 at ss_cold and sf_cold.
+| row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | netlist (signoff) | column |
+|---|---|---|---|---|---|---|---|---|---|
+| column_highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564646 | 0.582818 | 0.550904 | 0.590307 | layout | extracted |
+| column_wordline_edge | <= 40 | ps | 29.68 | 38.3 | 29.07 | 37 | 36.59 | layout | extracted |
+| column_pair_skew | <= 5 | ps | 0.02 | 0.04 | 0.03 | 0.03 | 0.03 | layout | extracted |
 
-Unmet and on the pending list: supply_current (258.1 uA at tt, after three attempts), trim_code0
-and trim_step_max (the analysis is in Design failures, "Trim steps outside the budget"). The rows
-with no value are not built yet (the model, the trim bench, the reset test and the flow), and are
-on the pending list too.
+The macro (`signoff/ardpairsram.toml`):
 
-Stretch rows, which gate nothing: read_access_4ns met (3.104 ns at ss_cold); dependable_ratio_60
-missed (0.638, 14 of 40 samples over 0.60); sense_offset_sigma 9.68 mV over 40 samples at tt;
-column_area not measured, as the column has no layout yet.
+| row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | netlist (signoff) | column |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic | extracted |
+| function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic | extracted |
+| read_access | <= 6 | ns | 2.237 | 3.253 | 1.752 | 2.912 | 2.732 | schematic | extracted |
+| bitline_split | >= 100 | mV | 359.3 | 278.97 | 320.06 | 223.49 | 396.46 | schematic | extracted |
+| highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564757 | 0.582818 | 0.550904 | 0.590768 | schematic | extracted |
+| dependable_ratio | <= 0.7 |  | 0.630076 |  |  |  |  | schematic | extracted |
+| dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic | extracted |
+| wake | <= 30 | ns | 22.7564 | 24.1432 | 22.1004 | 23.4668 | 23.3794 | schematic | extracted |
+| retention_current | <= 15 | uA |  |  | 1.5856 |  |  | schematic | extracted |
+| supply_current | <= 250 | uA | 249.381 |  |  |  |  | schematic | extracted |
+| margin_offset | >= 60 and <= 90 | mV | 76.333 | 74.899 | 72.61 | 63.862 | 68.182 | schematic | extracted |
+| model_agreement | <= 15 | % | no value | no value | no value | no value | no value | not run |  |
+| model_read_access | <= 6 | ns | no value | no value | no value | no value | no value | not run |  |
+| trim_bench | <= 0 |  | no value |  |  |  |  | not run |  |
+| trim_cases | >= 9 |  | no value |  |  |  |  | not run |  |
+| reset_test | <= 0 |  | no value |  |  |  |  | not run |  |
+| flow_violations | <= 0 |  | no value |  |  |  |  | not run |  |
+| flow_setup_slow | >= 0 | ns | no value |  |  |  |  | not run |  |
+| flow_hold_slow | >= 0 | ns | no value |  |  |  |  | not run |  |
+| flow_setup_fast | >= 0 | ns | no value |  |  |  |  | not run |  |
+| flow_hold_fast | >= 0 | ns | no value |  |  |  |  | not run |  |
+| wake_later_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
+| power_reads | <= 0 | bits | 0 |  |  |  |  | schematic | extracted |
+| retention_data | <= 0 | cells |  |  | 0 |  |  | schematic | extracted |
+| powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
+| wordline_edge | <= 40 | ps | 29.74 | 38.3 | 29.07 | 37.02 | 36.62 | schematic | extracted |
+| pair_skew | <= 5 | ps | 0.02 | 0.04 | 0.03 | 0.03 | 0.03 | schematic | extracted |
+| trim_code0 | <= 60 | mV | -2.35904 | 136.28 | -2.40904 | -1.86754 | 215.351 | schematic | extracted |
+| trim_step_min | >= 80 | mV | 112.327 | 103.824 | 121.329 | 86.122 | 109.73 | schematic | extracted |
+| trim_step_max | <= 150 | mV | 235.014 | 134.999 | 199.444 | 134.662 | 168.066 | schematic | extracted |
+| wordline_off_at_sae | <= 300 | mV | 0.17112 | 0.169263 | 0.608279 | 0.41217 | 0.162531 | schematic | extracted |
+| block_select_margin | >= 100 | ps | 468 | 675 | 367 | 663 | 529 | schematic | extracted |
+| write_margin | <= 0 | cells |  |  |  |  | 0 | schematic | extracted |
+| read_upsets_fs_hot | <= 0 | cells |  |  |  | 0 |  | schematic | extracted |
+
+column_wordline_edge equals the bitline bench's wordline_edge within 0.1 ps at every corner: both
+read the far one of sixteen extracted columns through the same pair gate and drivers.
+
+Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
+"Trim steps outside the budget"). supply_current is met by 1 uA, inside the 3 uA spread between
+two windows of the supply run (Design failures, "Supply current over the limit"). The rows with no
+value are not built yet (the model, the trim bench, the reset test and the flow), and are on the
+pending list too. The crossing corners are run outside CI (Crossing corners); four of their rows
+miss and are listed as well.
+
+Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.253 ns at
+ss_cold); dependable_ratio_60 missed (0.630, 23 of 40 samples over 0.60); sense_offset_sigma
+8.27 mV over 40 samples at tt; supply_current_code7 270.0 uA at tt; column_area 320.33 um2 (the
+column's bounding box). All but column_area hold the extracted column.
 
 ## Running it
 
@@ -157,19 +177,29 @@ that vlnggen lists them, which `make cosim` checks.
 
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
 ngspice run, from its deck's start to its log's last line. Each run is one ngspice thread on a core
-of its own (four at a time, capped by memory, on 8 cores), and in a timed run at tt its wall-clock
-and CPU times agreed to 0.1 s in 357 s. The whole CI run took 68 minutes of wall-clock time and 238
-minutes of CPU time. The longest run, the macro at ss_cold, took 28.6 minutes, close to the 30
-minutes that a run may take; in the run before it took 25.8 minutes.
+of its own (six at a time, capped by memory, on 8 cores). The whole CI run took 59 minutes of
+wall-clock time; its ngspice runs took 317 minutes. The longest run was macro at ss_cold,
+26.1 minutes. Benches whose longest run is over the 20 minutes that the review asks for:
+macro at ss_cold (26.1 min). The macro keeps a 30-minute time-out, and what was tried is in Design failures, "Whole-macro run over 20
+minutes with the column extracted".
+
+The column's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| bitline | 5 | 18.2 | 5.5 | sf_cold |
-| chain | 5 | 23.4 | 10.0 | sf_cold |
-| disturb | 40 | 14.4 | 0.6 | tt_temp_125_vdd_1.62_sample_14 |
-| macro | 5 | 132.3 | 28.6 | ss_cold |
-| margin | 45 | 24.8 | 0.7 | tt_sample_14 |
-| power | 1 | 4.5 | 4.5 | tt |
-| powerup | 5 | 6.7 | 1.7 | sf_cold |
-| retention | 1 | 1.3 | 1.3 | ff_hot |
-| wake | 5 | 10.2 | 2.8 | sf_cold |
+| column_read | 5 | 26.4 | 8.3 | sf_cold |
+
+The macro's configuration:
+
+| bench | runs | total, min | longest run, min | longest at |
+|---|---|---|---|---|
+| bitline | 5 | 29.1 | 9.8 | sf_cold |
+| chain | 5 | 31.4 | 11.6 | sf_cold |
+| disturb | 80 | 35.3 | 0.7 | tt_temp_125_vdd_1.62_sample_6 |
+| macro | 5 | 121.9 | 26.1 | ss_cold |
+| margin | 45 | 11.6 | 0.3 | tt_sample_17 |
+| power | 1 | 12.3 | 12.3 | tt |
+| powerup | 5 | 8.6 | 2.2 | sf_cold |
+| retention | 1 | 2.7 | 2.7 | ff_hot |
+| wake | 5 | 16.2 | 4.2 | ss_cold |
+| write_margin | 40 | 21.9 | 0.7 | sf_cold_sample_22 |
