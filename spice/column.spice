@@ -19,8 +19,8 @@ xwd BL BLB WEN D VDDP VSS write_driver
 * BITLINE LOAD
 * Eight unit MIMs on each bitline, the same device as the sense amplifier's margin-read
 * capacitor, so the margin-read offset keeps part of its ratio to the bitline at every capacitor
-* corner. With the cells and the drawn wire each bitline is about 67 fF at tt; eight put the
-* margin-read offset near the middle of its window on the extracted column.
+* corner. The drawn wire adds 24.5 fF a bitline (extraction at tt); eight units put the
+* margin-read offset at 63.9 to 76.3 mV over the corners on the extracted column.
 xcbl0 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
 xcbl1 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
 xcbl2 BL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1
