@@ -2,8 +2,9 @@
 
 Each ngspice run of a bench has a folder holding run.sp, written when the run starts, and run.log,
 last written when it ends. The difference is the run's wall-clock time; a run is one ngspice
-thread on a core of its own, so it is its CPU time as well. Prints one Markdown row per bench:
-runs, total minutes and the longest run.
+thread on a core of its own, so it is its CPU time as well. A command bench's folder holds
+command.log.cmd and command.log instead, and its tools run one after another on one thread.
+Prints one Markdown row per bench: runs, total minutes and the longest run.
 """
 
 import os
@@ -17,13 +18,17 @@ class RunTimeError(Exception):
 def runs(top):
     found = []
     for folder, _, files in os.walk(top):
-        if "run.sp" not in files:
+        if "run.sp" in files:
+            start, end = "run.sp", "run.log"
+        elif "command.log.cmd" in files:
+            start, end = "command.log.cmd", "command.log"
+        else:
             continue
-        if "run.log" not in files:
-            raise RunTimeError(f"{folder} has run.sp but no run.log")
-        seconds = os.path.getmtime(os.path.join(folder, "run.log")) - os.path.getmtime(os.path.join(folder, "run.sp"))
+        if end not in files:
+            raise RunTimeError(f"{folder} has {start} but no {end}")
+        seconds = os.path.getmtime(os.path.join(folder, end)) - os.path.getmtime(os.path.join(folder, start))
         if seconds < 0:
-            raise RunTimeError(f"{folder}: run.log is older than run.sp")
+            raise RunTimeError(f"{folder}: {end} is older than {start}")
         parts = os.path.relpath(folder, top).split(os.sep)
         found.append((parts[0], "/".join(parts[1:]), seconds))
     if not found:

@@ -4,20 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/typeset.py from its table; edit the table, not this file} 0 -120 0 0 0.3 0.3 {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}
-C {devices/opin.sym} 0 40 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=VDDP}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN L=0.15 W=1.68 nf=2 mult=1 ad=0.2436 pd=2.26 as=0.4872 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l_MN_t lab=Y}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l_MN_g lab=A}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l_MN_u lab=VSS}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l_MN_b lab=VSS}
-T {fanout 4} 230 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP L=0.15 W=3.36 nf=2 mult=1 ad=0.4872 pd=3.94 as=0.9744 ps=7.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 70 0 1 {name=l_MP_t lab=VDDP}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l_MP_g lab=A}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l_MP_u lab=Y}
-C {devices/lab_pin.sym} 540 100 0 1 {name=l_MP_b lab=VDDP}
-T {matches pull-down} 550 140 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -160 160 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 220 160 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -160 0 0 1 {name=p3 lab=VDDP}
+C {devices/iopin.sym} -160 320 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 60 70 0 0 {name=MP L=0.15 W=3.36 nf=2 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.9744 ps=7.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 60 250 0 0 {name=MN L=0.15 W=1.68 nf=2 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.4872 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -160 0 80 0 {}
+N 80 0 160 0 {}
+N -160 320 80 320 {}
+N 80 320 160 320 {}
+N 80 40 80 0 {}
+N 80 280 80 320 {}
+N 80 100 80 160 {}
+N 80 160 80 220 {}
+N 40 70 20 70 {}
+N 20 70 20 160 {}
+N 20 160 20 250 {}
+N 20 250 40 250 {}
+N -160 160 20 160 {}
+N 80 160 220 160 {}
+T {matches the pull-down} 90 98 0 0 0.2 0.2 {}
+T {fan-out of 4} 90 278 0 0 0.2 0.2 {}

@@ -4,46 +4,53 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/typeset.py from its table; edit the table, not this file} 0 -120 0 0 0.3 0.3 {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=B}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=C}
-C {devices/opin.sym} 0 120 0 0 {name=p4 lab=Y}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VDDP}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNa L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l_MNa_t lab=Y}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l_MNa_g lab=A}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l_MNa_u lab=xa}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l_MNa_b lab=VSS}
-T {stack of three} 230 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MNb L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 70 0 1 {name=l_MNb_t lab=xa}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l_MNb_g lab=B}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l_MNb_u lab=xb}
-C {devices/lab_pin.sym} 540 100 0 1 {name=l_MNb_b lab=VSS}
-T {stack of three} 550 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=MNc L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 70 0 1 {name=l_MNc_t lab=xb}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l_MNc_g lab=C}
-C {devices/lab_pin.sym} 860 130 0 1 {name=l_MNc_u lab=VSS}
-C {devices/lab_pin.sym} 860 100 0 1 {name=l_MNc_b lab=VSS}
-T {stack of three} 870 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 100 0 0 {name=MPa L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 70 0 1 {name=l_MPa_t lab=VDDP}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l_MPa_g lab=A}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l_MPa_u lab=Y}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_MPa_b lab=VDDP}
-T {single pull-up} 1190 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l_MPb_t lab=VDDP}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l_MPb_g lab=B}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l_MPb_u lab=Y}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l_MPb_b lab=VDDP}
-T {single pull-up} 230 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 300 0 0 {name=MPc L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l_MPc_t lab=VDDP}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l_MPc_g lab=C}
-C {devices/lab_pin.sym} 540 330 0 1 {name=l_MPc_u lab=Y}
-C {devices/lab_pin.sym} 540 300 0 1 {name=l_MPc_b lab=VDDP}
-T {single pull-up} 550 340 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -200 250 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -200 370 0 0 {name=p2 lab=B}
+C {devices/ipin.sym} -200 490 0 0 {name=p3 lab=C}
+C {devices/opin.sym} 880 140 0 0 {name=p4 lab=Y}
+C {devices/iopin.sym} -200 0 0 1 {name=p5 lab=VDDP}
+C {devices/iopin.sym} -200 560 0 1 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 40 70 0 0 {name=MPa L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 70 0 0 {name=MPb L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 70 0 0 {name=MPc L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 250 0 0 {name=MNa L=0.15 W=1.26 nf=1 mult=1 body=VSS ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 370 0 0 {name=MNb L=0.15 W=1.26 nf=1 mult=1 body=VSS ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 490 0 0 {name=MNc L=0.15 W=1.26 nf=1 mult=1 body=VSS ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 60 40 60 0 {}
+N 300 40 300 0 {}
+N 540 40 540 0 {}
+N 680 280 680 340 {}
+N 680 400 680 460 {}
+N 680 520 680 560 {}
+N 60 100 60 140 {}
+N 300 100 300 140 {}
+N 540 100 540 140 {}
+N 60 140 300 140 {}
+N 300 140 540 140 {}
+N 540 140 680 140 {}
+N 680 140 680 220 {}
+N -200 250 0 250 {}
+N 0 250 640 250 {}
+N 20 70 0 70 {}
+N 0 70 0 250 {}
+N -200 370 240 370 {}
+N 240 370 640 370 {}
+N 260 70 240 70 {}
+N 240 70 240 370 {}
+N -200 490 480 490 {}
+N 480 490 640 490 {}
+N 500 70 480 70 {}
+N 480 70 480 490 {}
+N -200 0 60 0 {}
+N 60 0 300 0 {}
+N 300 0 540 0 {}
+N 540 0 740 0 {}
+N -200 560 680 560 {}
+N 680 560 740 560 {}
+N 680 140 880 140 {}
+T {single pull-up} 70 98 0 0 0.2 0.2 {}
+T {single pull-up} 310 98 0 0 0.2 0.2 {}
+T {single pull-up} 550 98 0 0 0.2 0.2 {}
+T {stack of three} 690 278 0 0 0.2 0.2 {}
+T {stack of three} 690 398 0 0 0.2 0.2 {}
+T {stack of three} 690 518 0 0 0.2 0.2 {}

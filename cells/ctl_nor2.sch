@@ -4,33 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/typeset.py from its table; edit the table, not this file} 0 -120 0 0 0.3 0.3 {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=B}
-C {devices/opin.sym} 0 80 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VDDP}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l_MNa_t lab=Y}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l_MNa_g lab=A}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l_MNa_u lab=VSS}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l_MNa_b lab=VSS}
-T {single pull-down} 230 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MNb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 70 0 1 {name=l_MNb_t lab=Y}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l_MNb_g lab=B}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l_MNb_u lab=VSS}
-C {devices/lab_pin.sym} 540 100 0 1 {name=l_MNb_b lab=VSS}
-T {single pull-down} 550 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 0 {name=MPa L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 70 0 1 {name=l_MPa_t lab=VDDP}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l_MPa_g lab=A}
-C {devices/lab_pin.sym} 860 130 0 1 {name=l_MPa_u lab=x}
-C {devices/lab_pin.sym} 860 100 0 1 {name=l_MPa_b lab=VDDP}
-T {stack of two} 870 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 100 0 0 {name=MPb L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 70 0 1 {name=l_MPb_t lab=x}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l_MPb_g lab=B}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l_MPb_u lab=Y}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_MPb_b lab=VDDP}
-T {stack of two} 1190 140 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -200 70 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -200 190 0 0 {name=p2 lab=B}
+C {devices/opin.sym} 640 300 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} -200 0 0 1 {name=p4 lab=VDDP}
+C {devices/iopin.sym} -200 440 0 1 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 420 70 0 0 {name=MPa L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 420 190 0 0 {name=MPb L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 40 370 0 0 {name=MNa L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 280 370 0 0 {name=MNb L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 440 40 440 0 {}
+N 440 100 440 160 {}
+N 60 400 60 440 {}
+N 300 400 300 440 {}
+N 60 340 60 300 {}
+N 300 340 300 300 {}
+N 60 300 300 300 {}
+N 300 300 440 300 {}
+N 440 300 440 220 {}
+N -200 70 0 70 {}
+N 0 70 400 70 {}
+N 20 370 0 370 {}
+N 0 370 0 70 {}
+N -200 190 240 190 {}
+N 240 190 400 190 {}
+N 260 370 240 370 {}
+N 240 370 240 190 {}
+N -200 0 440 0 {}
+N 440 0 500 0 {}
+N -200 440 60 440 {}
+N 60 440 300 440 {}
+N 300 440 500 440 {}
+N 440 300 640 300 {}
+T {stack of two} 450 98 0 0 0.2 0.2 {}
+T {stack of two} 450 218 0 0 0.2 0.2 {}
+T {single pull-down} 70 398 0 0 0.2 0.2 {}
+T {single pull-down} 310 398 0 0 0.2 0.2 {}

@@ -4,46 +4,58 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by cells/typeset.py from its table; edit the table, not this file} 0 -120 0 0 0.3 0.3 {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=PAIR}
-C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=EARLY}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=LATE}
-C {devices/opin.sym} 0 120 0 0 {name=p4 lab=Y}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VDDP}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l_M1_t lab=Y}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l_M1_g lab=EARLY}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l_M1_u lab=N1}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l_M1_b lab=VSS}
-T {EARLY next to the output: the pulse ends without charging N1} 230 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 70 0 1 {name=l_M2_t lab=N1}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l_M2_g lab=LATE}
-C {devices/lab_pin.sym} 540 130 0 1 {name=l_M2_u lab=N2}
-C {devices/lab_pin.sym} 540 100 0 1 {name=l_M2_b lab=VSS}
-T {LATE starts the pulse; two drivers' inputs, 31 fF} 550 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 100 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 70 0 1 {name=l_M3_t lab=N2}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l_M3_g lab=PAIR}
-C {devices/lab_pin.sym} 860 130 0 1 {name=l_M3_u lab=VSS}
-C {devices/lab_pin.sym} 860 100 0 1 {name=l_M3_b lab=VSS}
-T {static pair select} 870 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 100 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 70 0 1 {name=l_M4_t lab=VDDP}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l_M4_g lab=LATE}
-C {devices/lab_pin.sym} 1180 130 0 1 {name=l_M4_u lab=Y}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_M4_b lab=VDDP}
-T {LATE p, as PAIR's} 1190 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 1 {name=l_M5_t lab=VDDP}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l_M5_g lab=EARLY}
-C {devices/lab_pin.sym} 220 330 0 1 {name=l_M5_u lab=Y}
-C {devices/lab_pin.sym} 220 300 0 1 {name=l_M5_b lab=VDDP}
-T {ends the pulse} 230 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 300 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l_M6_t lab=VDDP}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l_M6_g lab=PAIR}
-C {devices/lab_pin.sym} 540 330 0 1 {name=l_M6_u lab=Y}
-C {devices/lab_pin.sym} 540 300 0 1 {name=l_M6_b lab=VDDP}
-T {static pair select} 550 340 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -200 490 0 0 {name=p1 lab=PAIR}
+C {devices/ipin.sym} -200 250 0 0 {name=p2 lab=EARLY}
+C {devices/ipin.sym} -200 370 0 0 {name=p3 lab=LATE}
+C {devices/opin.sym} 880 140 0 0 {name=p4 lab=Y}
+C {devices/iopin.sym} -200 0 0 1 {name=p5 lab=VDDP}
+C {devices/iopin.sym} -200 560 0 1 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 40 70 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 body=VDDP ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 70 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 body=VDDP ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 70 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 body=VDDP ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 250 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 body=VSS ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 370 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 body=VSS ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 490 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 body=VSS ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 680 310 0 0 {name=n6 sig_type=std_logic lab=N1}
+N 60 40 60 0 {}
+N 300 40 300 0 {}
+N 540 40 540 0 {}
+N 680 280 680 310 {}
+N 680 310 680 340 {}
+N 680 400 680 460 {}
+N 680 520 680 560 {}
+N 60 100 60 140 {}
+N 300 100 300 140 {}
+N 540 100 540 140 {}
+N 60 140 300 140 {}
+N 300 140 540 140 {}
+N 540 140 680 140 {}
+N 680 140 680 220 {}
+N -200 250 0 250 {}
+N 0 250 640 250 {}
+N 20 70 0 70 {}
+N 0 70 0 250 {}
+N -200 370 240 370 {}
+N 240 370 640 370 {}
+N 260 70 240 70 {}
+N 240 70 240 370 {}
+N -200 490 480 490 {}
+N 480 490 640 490 {}
+N 500 70 480 70 {}
+N 480 70 480 490 {}
+N -200 0 60 0 {}
+N 60 0 300 0 {}
+N 300 0 540 0 {}
+N 540 0 740 0 {}
+N -200 560 680 560 {}
+N 680 560 740 560 {}
+N 680 140 880 140 {}
+T {ends the pulse} 70 98 0 0 0.2 0.2 {}
+T {as PAIR's p} 310 98 0 0 0.2 0.2 {}
+T {static pair select} 550 98 0 0 0.2 0.2 {}
+T {EARLY next to the output:
+the pulse ends without
+charging N1} 690 278 0 0 0.2 0.2 {}
+T {LATE starts the pulse into
+two drivers' inputs, 31 fF} 690 398 0 0 0.2 0.2 {}
+T {static pair select} 690 518 0 0 0.2 0.2 {}

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, by reviewers who saw only the requirements and the
 plan and worked concrete cases through it. The first review found R1 to R9; the plan was fixed before
 any circuit was drawn. The second found S1 to S4 in the fixed plan. A review of the first circuit
-found R10 to R17, before the column was drawn. Each entry below is a case that
+found R10 to R17, before the column was drawn. R18 to R20 were found while the read-path model
+was built, by runs of its bench. Each entry below is a case that
 held for the plan, with the fix that the design carries and the test or run that covers it.
 
 .. list-table::
@@ -159,9 +160,11 @@ held for the plan, with the fix that the design carries and the test or run that
    * - R15
      - The leaf schematics were grids of devices joined by labels, typed out from Python tables.
      - medium
-     - bitpair, precharge, sense_amp and write_driver are drawn in xschem in their topology, with the
-       reason for each size beside the device; the other leaf cells follow.
-     - lvs of the column against them; each schematic netlisted by the Makefile.
+     - Every leaf cell is drawn in xschem in its topology, with the reason for each size beside the
+       device; the tables and their typesetter are gone.
+     - lvs of the column against its four; the other netlists matched the typed-out ones device for
+       device (netgen, and a comparison of every device's parameters) when they were redrawn;
+       function rows at every corner.
    * - R16
      - The supply current was taken at code 7, away from the searched code of every other row.
      - medium
@@ -175,3 +178,30 @@ held for the plan, with the fix that the design carries and the test or run that
      - A project row at every corner: from the last of the block's select lines (even, odd, pair) to
        reach 90% at its far driver, to the word line's 10% point, at least 100 ps.
      - macro bench, block change at step 17; row block_select_margin.
+   * - R18
+     - Block runs on an ideal VDDP, and whole-macro reads with the default trtol, disagree by 14% at
+       tt: the macro's VDDP dips to 1.71 V behind the header, and the default trtol puts the chain
+       and the decoder 70 to 120 ps late.
+     - high
+     - The model's rows run wakes the periphery through the header; its transistor read runs with
+       trtol=1. The macro bench keeps the default trtol for run time, so its read_access is
+       pessimistic by about 0.2 ns.
+     - model bench at every corner (rows model_agreement, model_read_access).
+   * - R19
+     - The delay chain's unit does not follow the cell current: its legs' pull-down copies at
+       L 15 um move the word line's end by 0.1 ps at ss_cold, as SLOW's first dip from charge
+       sharing trips the restoring NAND.
+     - medium
+     - None yet. A unit whose legs set the delay needs a low-threshold restoring gate and a small
+       LEG node; the trim rows that this moves stay on the pending list.
+     - chain bench (trim_code0, trim_step_min, trim_step_max); Design failures, "Delay-chain units
+       set by charge sharing, not by their legs".
+   * - R20
+     - The planted model fault of the plan, a starving leg typed ten times too long, moves the
+       model's access by 19 ps at ss_cold: the search re-trims any slowing of the chain, and the
+       legs do not set the unit's delay (R19).
+     - low
+     - The model's planted fault is a slip in the decoder's LATE-line mux copy, which removes every
+       code's word-line pulse, so the search around the model fails.
+     - fault tests/faults/late_line_replica.patch on model_search.
+

@@ -205,3 +205,56 @@ risen. Each row-select line carries eight word-line drivers' select gates (13 um
 metal2, and its inverter had a 2 um PMOS. Fix: a 6 um PMOS, and the stage before it doubled to
 1.68 um. Rerun of the macro bench (one run a corner): 529 ps at sf_cold and 367 ps at ff_hot; the
 supply run at tt drew 249.4 uA, 0.4 uA more.
+
+Read-path model slow against the transistors
+--------------------------------------------
+
+The first model bench at tt gave 2.11 ns from the model against 2.447 ns from the whole macro at the
+same code (13.8%, close to the 15% limit). With the macro's internal nets probed, its chain (START to
+WLOFF) took 0.59 ns against 0.49 ns in the rows run, and its word line rose 90 ps later. Two causes:
+
+- The rows run had VDDP from an ideal source. In the macro VDDP comes through the header and dips to
+  1.71 V during an access at tt. Fix: the rows run wakes the periphery through the header, as the
+  wake bench does.
+- The macro-level decks run with the default trtol, which put the chain and the decoder about 70 to
+  120 ps late against trtol=1 (the chain bench had found the same at code 0). Fix: the model's
+  transistor read runs with trtol=1, which costs about 30% more run time. With it the macro's word
+  line rose and fell within 7 ps of the rows run.
+
+Model against transistors after both fixes: 2.170 against 2.234 ns at tt (2.9%), 3.118 against
+3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs. The macro bench keeps the default trtol
+for its run time, so its read_access is pessimistic, by 0.21 ns in the tt read above.
+
+Delay-chain units set by charge sharing, not by their legs
+------------------------------------------------------------
+
+The delay chain's unit was meant to be starved by three legs that copy the cell's access and
+pull-down devices, so that its delay follows the cell current. In the rows run at ss_cold, the
+pull-down copies of all three legs typed at L 15 um instead of 0.15 um moved the word line's end
+at code 1 by 0.1 ps. Probing unit 0 shows why: SLOW falls 69 ps after the unit's input, as its
+charge shares onto LEG and the legs' junctions, and the restoring NAND, whose PMOS is four times its
+stacked NMOS, trips on that first dip. The unit's delay is then set by the switch, the NAND and the
+muxes, not by the legs, so the chain does not follow the cell current. This is part of why the trim
+steps in millivolts move from corner to corner (Trim steps outside the budget). A unit whose legs
+set the delay needs the SLOW node's swing to pass through the legs (a low-threshold restoring gate
+and a small LEG node); it is not built, and the trim rows stay on the pending list.
+
+Planted model fault
+-------------------
+
+The model's planted fault must be a slip in a block that gives the model its figures and must move
+a model row. Tried at ss_cold with the model bench, against 3.118 ns and 4.0% clean:
+
+1. One pull-down copy of the chain unit's legs at L 1.5 um for 0.15 um: each code's word line 18 ps
+   longer, the model's access 3.137 ns, error 3.8%. The search chose code 1 as before. Not caught,
+   for the reason in the entry above, and because the search takes up any slowing of the chain.
+2. The header's main PMOS at L 2.5 um for 0.25 um: the model's access 3.344 ns against 3.676 ns from
+   the transistors (9.0%). Not caught: the column run still has an ideal VDDP, so the model misses
+   part of the slowing, but not 15% of it.
+3. The PMOS that drives the LATE line's rising edge in the bypass-mux copy of the decoder
+   (dec_mux_replica) at L 1.5 um for 0.15 um: the four copies delay LATE past the end of every code's
+   word-line pulse at tt and at ss_cold, so no code raises the word line and the search around the
+   model fails. Caught by model_search. This is the planted fault.
+
+The read access itself (3.1 ns at ss_cold against 6 ns) moves little under any single slip of the
+chain, because the search re-trims it, and the paths after SAE are gates with small loads.

@@ -8,10 +8,10 @@ sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 import run_times  # noqa: E402
 
 
-def make_run(top, path, start, end):
+def make_run(top, path, start, end, names=("run.sp", "run.log")):
     folder = os.path.join(top, *path.split("/"))
     os.makedirs(folder)
-    for name, stamp in (("run.sp", start), ("run.log", end)):
+    for name, stamp in zip(names, (start, end)):
         target = os.path.join(folder, name)
         open(target, "w").close()
         os.utime(target, (stamp, stamp))
@@ -34,6 +34,20 @@ class RunTimesTest(unittest.TestCase):
                 make_run(top, "wake/ff_hot", 0, second)
                 rows = run_times.table(run_times.runs(top))
             self.assertEqual(rows[2].split(" | ")[3], "10.0")
+
+    def test_command_bench(self):
+        with tempfile.TemporaryDirectory() as top:
+            make_run(top, "model/tt", 0, 300, ("command.log.cmd", "command.log"))
+            make_run(top, "model/ss_cold", 0, 420, ("command.log.cmd", "command.log"))
+            rows = run_times.table(run_times.runs(top))
+        self.assertEqual(rows[2], "| model | 2 | 12.0 | 7.0 | ss_cold |")
+
+    def test_command_without_log_fails(self):
+        with tempfile.TemporaryDirectory() as top:
+            make_run(top, "flow/tt", 0, 10, ("command.log.cmd", "command.log"))
+            os.remove(os.path.join(top, "flow", "tt", "command.log"))
+            with self.assertRaises(run_times.RunTimeError):
+                run_times.runs(top)
 
     def test_run_without_log_fails(self):
         with tempfile.TemporaryDirectory() as top:

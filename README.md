@@ -103,16 +103,27 @@ Two commands do all the set-up on a fresh machine with the tools below:
 `make check` builds everything from source (`make layout` writes the column's GDS under build/),
 runs the Python and Verilator tests, and then `signoff run signoff/column.toml` (the drawn column
 alone: DRC, LVS, extraction and its read bench) and `signoff run signoff/ardpairsram.toml`, each
-whole. `make crossings` runs the shortest bench of each block at four crossing corners, outside CI. A run of the whole macro holds over 3 GB (3.17 GB at most, timed at ss_cold), so
+whole. Besides the transistor benches, the main configuration runs the read-path model's bench at every
+corner (block runs, the trim search around the model and a whole-macro read at its code) and, once,
+the trim search's Verilator bench around the model, its Icarus reset test and the kit's stock
+OpenROAD flow; each of these is also a `make` target (`make trim-bench`, `make reset-test`,
+`make flow`). `make crossings` runs the shortest bench of each block at four crossing corners,
+outside CI, and `make plots` writes the datasheet's plots from the last run (it needs matplotlib).
+A run of the whole macro holds over 3 GB (3.17 GB at most, timed at ss_cold), so
 `make check` lets signoff start only as many runs at once as the free memory holds at 3.6 GB each
 (`SIGNOFF_JOBS`). `.ci/run` then prints the run time of each bench and `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with its Verilator code model, xschem, Verilator, Magic and the SKY130 PDK under `PDK_ROOT`. Only a run whose
+with its Verilator code model, xschem, Verilator, Icarus Verilog, Magic, OpenROAD with Yosys and the
+stock flow under `FLOW_HOME` (whose Python, `PYTHON_EXE`, needs yaml), and the SKY130 PDK under
+`PDK_ROOT`. Only a run whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 ## Using the macro
+
+The datasheet (doc/datasheet.rst) gives the pins, the cycle, the host's rules, the fuse procedure and
+every figure with its source.
 
 ### Ports
 
@@ -159,15 +170,17 @@ passes or the first pass is code 7.
 
 | path | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics: the column's four (bitpair, precharge, sense_amp, write_driver) drawn by hand, the others typed out by `cells/typeset.py` from the device tables in `cells/*_cells.py` |
+| cells/ | leaf cells as hand-drawn xschem schematics, each device with the reason for its size beside it |
 | spice/ | the blocks above them: column, array (typed out by `spice/array_netlist.py`), decoder, delay_chain, control, io, and the top ardpairsram |
 | layout/ | the column's layout as a Magic Tcl script, and the two-column netlist that its abutment check compares |
 | crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` (doc/corners.rst) |
 | rtl/ | the trim search and its d_cosim wrapper |
-| bench/ | ngspice decks, their post scripts, the macro bench's sequencer |
+| model/ | the real-number read-path model |
+| flow/ | the trim search's configuration and constraints for the stock OpenROAD flow |
+| bench/ | ngspice decks, their post scripts, the macro bench's sequencer, the model bench (`bench/model.py` with its decks and search top), and the runners of the trim bench, the reset test and the flow |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, Verilator tests, planted faults |
-| doc/ | design review, design failures, crossing corners, the layout's picture |
+| tests/ | unit tests of the measurement code, Verilator and Icarus tests, planted faults |
+| doc/ | datasheet and its plots (`doc/plots.py`), design review, design failures, crossing corners, the layout's picture |
 
 The cosimulated sequencer and trim search use ports of 32 bits or less: ngspice's Verilator shim
 loses the top bits of a wider port, so each wrapper has two input and two output vectors, in the order
