@@ -142,10 +142,463 @@ beside the macro in the host's logic.
 Because the margin-read offset (60 to 90 mV) is larger than the latch's own offset, the guard step
 on top of a margin-read pass leaves the normal-mode read with a split well above 100 mV.
 
+Read-path model
+---------------
+
+``model/read_path.sv`` is a real-number model of a read that the host's logic and the trim search
+can be simulated against. A normal-mode read takes
+
+::
+
+    t_read = t_decode + t_pulse(code) + t_sae + t_resolve(split) + t_out
+    split = slope(mode) * (t_pulse(code) - t_onset)
+    t_resolve = t_resolve,ref + tau * ln(split_ref / abs(latch input))
+
+where the latch input is the split, signed by the stored bit, less the margin-read offset when MR
+is on and the latch's own offset. The model bench (``bench/model.py``) takes every figure from block
+runs at the corner: the column alone (extracted) for the slopes, the onset, the latch's resolve law
+and the output bit's delay, the margin bench's deck for the two offsets, and the control, delay chain
+and decoder behind the header, with the sixteen columns' load taken from the extraction, for the
+decode delay, the word-line width of each code and the delay to SAE. It then runs the trim search
+around the model to settle a code, and reads the whole macro at that code.
+
 Figures
 -------
 
-RESULTS
+Every figure below is from one run, ``.ci/run`` on a clean clone of commit d810dd0 (2026-12-24),
+typed out from signoff's ``values.csv`` by ``bench/results_table.py``. Each cell is the worst value
+at that corner, or the range where a row has two bounds. The corners are tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C, high resistance and capacitance), ff_hot (1.98 V, 125 C, low), fs_hot (1.62 V, 125 C)
+and sf_cold (1.62 V, -40 C). The source column says where a figure comes from. "schematic,
+extracted column" is a transistor-level run in which every block is its schematic and the column is
+its extraction from the drawn layout (capacitance only). The model rows come from the real-number
+model, whose figures come from block runs at that corner. The dependable rows are the worst of 40
+mismatch samples at tt, 125 C and 1.62 V, and write_margin and read_upsets_fs_hot count errors over
+40 samples at their corners.
+
+The column alone, its word lines from the decoder's schematics and the other fifteen columns'
+extracted load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - source
+   * - column_highspeed_ratio
+     - at most 0.65
+     -
+     - 0.572893
+     - 0.564646
+     - 0.582818
+     - 0.550904
+     - 0.590307
+     - extracted column alone
+   * - column_wordline_edge
+     - at most 40
+     - ps
+     - 29.68
+     - 38.3
+     - 29.07
+     - 37
+     - 36.59
+     - extracted column alone
+   * - column_pair_skew
+     - at most 5
+     - ps
+     - 0.02
+     - 0.04
+     - 0.03
+     - 0.03
+     - 0.03
+     - extracted column alone
+
+The macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - source
+   * - function_tt
+     - at least 24 and at most 24
+     - reads
+     - 24
+     -
+     -
+     -
+     -
+     - schematic, extracted column
+   * - function
+     - at least 24 and at most 24
+     - reads
+     - 24
+     - 24
+     - 24
+     - 24
+     - 24
+     - schematic, extracted column
+   * - read_access
+     - at most 6
+     - ns
+     - 2.238
+     - 3.254
+     - 1.752
+     - 2.912
+     - 2.735
+     - schematic, extracted column
+   * - bitline_split
+     - at least 100
+     - mV
+     - 359.25
+     - 278.3
+     - 320.05
+     - 223.34
+     - 396.51
+     - schematic, extracted column
+   * - highspeed_ratio
+     - at most 0.65
+     -
+     - 0.572893
+     - 0.564757
+     - 0.582818
+     - 0.550904
+     - 0.590768
+     - schematic, extracted column
+   * - dependable_ratio
+     - at most 0.7
+     -
+     - 0.630076
+     -
+     -
+     -
+     -
+     - schematic, extracted column
+   * - dependable_upsets
+     - at most 0
+     - cells
+     - 0
+     -
+     -
+     -
+     -
+     - schematic, extracted column
+   * - wake
+     - at most 30
+     - ns
+     - 22.7564
+     - 24.14
+     - 22.1004
+     - 23.4668
+     - 23.3795
+     - schematic, extracted column
+   * - retention_current
+     - at most 15
+     - uA
+     -
+     -
+     - 1.5856
+     -
+     -
+     - schematic, extracted column
+   * - supply_current
+     - at most 250
+     - uA
+     - 248.579
+     -
+     -
+     -
+     -
+     - schematic, extracted column
+   * - margin_offset
+     - at least 60 and at most 90
+     - mV
+     - 76.333
+     - 74.899
+     - 72.61
+     - 63.862
+     - 68.182
+     - schematic, extracted column
+   * - model_agreement
+     - at most 15
+     - %
+     - 2.82926
+     - 3.94717
+     - 2.83984
+     - 3.17253
+     - 4.3232
+     - model against a whole-macro read
+   * - model_read_access
+     - at most 6
+     - ns
+     - 2.1706
+     - 3.1197
+     - 1.7004
+     - 2.814
+     - 2.6181
+     - model, from block runs
+   * - trim_bench
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     - RTL around the model (Verilator)
+   * - trim_cases
+     - at least 9
+     -
+     - 13
+     -
+     -
+     -
+     -
+     - RTL around the model (Verilator)
+   * - reset_test
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     - RTL (Icarus)
+   * - flow_violations
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     - routed trim search (OpenROAD)
+   * - flow_setup_slow
+     - at least 0
+     - ns
+     - 7.0801
+     -
+     -
+     -
+     -
+     - routed trim search (OpenROAD)
+   * - flow_hold_slow
+     - at least 0
+     - ns
+     - 0.5957
+     -
+     -
+     -
+     -
+     - routed trim search (OpenROAD)
+   * - flow_setup_fast
+     - at least 0
+     - ns
+     - 8.8848
+     -
+     -
+     -
+     -
+     - routed trim search (OpenROAD)
+   * - flow_hold_fast
+     - at least 0
+     - ns
+     - 0.0984
+     -
+     -
+     -
+     -
+     - routed trim search (OpenROAD)
+   * - wake_later_reads
+     - at most 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted column
+   * - power_reads
+     - at most 0
+     - bits
+     - 0
+     -
+     -
+     -
+     -
+     - schematic, extracted column
+   * - retention_data
+     - at most 0
+     - cells
+     -
+     -
+     - 0
+     -
+     -
+     - schematic, extracted column
+   * - powerup_first_read
+     - at most 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted column
+   * - wordline_edge
+     - at most 40
+     - ps
+     - 29.74
+     - 38.3
+     - 29.07
+     - 37.02
+     - 36.62
+     - schematic, extracted column
+   * - pair_skew
+     - at most 5
+     - ps
+     - 0.02
+     - 0.04
+     - 0.03
+     - 0.03
+     - 0.03
+     - schematic, extracted column
+   * - trim_code0
+     - at most 60
+     - mV
+     - -2.35904
+     - 136.28
+     - -2.40904
+     - -1.86754
+     - 215.351
+     - schematic, extracted column
+   * - trim_step_min
+     - at least 80
+     - mV
+     - 115.52
+     - 101.166
+     - 121.329
+     - 86.176
+     - 107.45
+     - schematic, extracted column
+   * - trim_step_max
+     - at most 150
+     - mV
+     - 235.056
+     - 135.004
+     - 199.444
+     - 134.662
+     - 168.066
+     - schematic, extracted column
+   * - wordline_off_at_sae
+     - at most 300
+     - mV
+     - 0.170392
+     - 0.183523
+     - 0.608279
+     - 0.418616
+     - 0.162531
+     - schematic, extracted column
+   * - block_select_margin
+     - at least 100
+     - ps
+     - 468
+     - 675
+     - 370
+     - 663
+     - 528
+     - schematic, extracted column
+   * - write_margin
+     - at most 0
+     - cells
+     -
+     -
+     -
+     -
+     - 0
+     - schematic, extracted column
+   * - read_upsets_fs_hot
+     - at most 0
+     - cells
+     -
+     -
+     -
+     - 0
+     -
+     - schematic, extracted column
+   * - model_search
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, from block runs
+   * - model_reads
+     - at most 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, from block runs
+   * - model_transistor_reads
+     - at most 0
+     - bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole-macro read
+
+Two rows are unmet: trim_code0 (code 0 leaves 136 mV at ss_cold and 215 mV at sf_cold, against
+60 mV) and trim_step_max (the first step, up to 235 mV at tt, against 150 mV). The search still
+settles a code with a guard step at every corner, and the split at SAE at the searched code is at
+least 223 mV. Both rows stay on the project's pending list, with the analysis in the design
+failures note.
+
+Reported figures from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - column area (column_area), bounding box of the drawn column
+     - 320.33 um2
+     - layout
+   * - sense amplifier's offset sigma before trim (sense_offset_sigma), 40 samples at tt
+     - 8.27 mV
+     - schematic, extracted column
+   * - read access at the 4 ns stretch (read_access_4ns), worst corner
+     - 3.254 ns at ss_cold, met
+     - schematic, extracted column
+   * - dependable ratio at the 0.60 stretch (dependable_ratio_60)
+     - 0.630, 23 of 40 samples over 0.60, missed
+     - schematic, extracted column
+   * - supply current at code 7 (supply_current_code7), tt
+     - 270.1 uA
+     - schematic, extracted column
+
+The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.234 ns, and the macro bench's
+worst normal-mode read at the same code 2.238 ns.
 
 Plots
 -----

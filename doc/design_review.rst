@@ -184,8 +184,8 @@ held for the plan, with the fix that the design carries and the test or run that
        and the decoder 70 to 120 ps late.
      - high
      - The model's rows run wakes the periphery through the header; its transistor read runs with
-       trtol=1. The macro bench keeps the default trtol for run time, so its read_access is
-       pessimistic by about 0.2 ns.
+       trtol=1. The macro bench keeps the default trtol for run time; at tt its worst read agreed
+       with the trtol=1 read within 4 ps in the CI run of d810dd0.
      - model bench at every corner (rows model_agreement, model_read_access).
    * - R19
      - The delay chain's unit does not follow the cell current: its legs' pull-down copies at

@@ -222,8 +222,10 @@ WLOFF) took 0.59 ns against 0.49 ns in the rows run, and its word line rose 90 p
   line rose and fell within 7 ps of the rows run.
 
 Model against transistors after both fixes: 2.170 against 2.234 ns at tt (2.9%), 3.118 against
-3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs. The macro bench keeps the default trtol
-for its run time, so its read_access is pessimistic, by 0.21 ns in the tt read above.
+3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs. The macro bench keeps the default
+trtol for its run time. Its worst read at tt in the CI run of d810dd0 (2.238 ns at code 2) agrees
+with the model bench's trtol=1 read at the same code (2.234 ns), so the late chain of the first
+model deck (which had no step limit between accesses) did not show there.
 
 Delay-chain units set by charge sharing, not by their legs
 ------------------------------------------------------------

@@ -90,7 +90,7 @@ def split_codes(spec, out, run):
     axis.axhline(100, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("split at SAE (mV)")
-    axis.set_title("Frozen bitline split, far column (extracted column)")
+    axis.set_title("Frozen bitline split, far column (schematic, extracted column)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.text(0.01, 0.01, f"chain bench, {run}", fontsize=7)

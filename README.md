@@ -21,14 +21,19 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-The run is `.ci/run` on a clean clone of commit 604b343 (2026-12-24), whose output ends with these
+The run is `.ci/run` on a clean clone of commit d810dd0 (2026-12-24), whose output ends with these
 tables, typed out by `bench/results_table.py` from signoff's `values.csv`; each cell is the worst
-value at that corner, or the range where a row has two bounds. None comes from a model. Every
-block is simulated at transistor level; the column is its extraction from the drawn layout
-(capacitance only) wherever the last column says extracted, and the other blocks are their
-schematics. signoff's own netlist column says 'schematic' in the main configuration, where most
-blocks are schematics, and 'layout' in the column's. The dependable rows are the worst of 40 mismatch samples at tt,
-125 C and 1.62 V; write_margin and read_upsets_fs_hot count errors over 40 samples.
+value at that corner, or the range where a row has two bounds. Every block is simulated at
+transistor level; the column is its extraction from the drawn layout (capacitance only) wherever
+the last column says extracted, and the other blocks are their schematics. model_read_access,
+model_search and model_reads come from the real-number model, whose figures come from block runs
+at that corner; model_agreement compares it with a whole-macro read at the model's code, and
+model_transistor_reads checks that read. The trim_bench, reset and flow rows come from the trim
+search's RTL (Verilator around the model, Icarus) and its routed layout (OpenROAD), once; signoff
+calls their netlist 'configured'. The dependable rows are the worst of 40 mismatch samples at tt,
+125 C and 1.62 V; write_margin and read_upsets_fs_hot count errors over 40 samples. The planted
+faults (margin-read on the wrong side, the missing bitline contact, the dropped guard step and the
+slow LATE-line mux copy) were all caught in the same run.
 
 The column alone (`signoff/column.toml`), word lines from the decoder's schematics and the other
 fifteen columns' extracted load:
@@ -45,25 +50,25 @@ The macro (`signoff/ardpairsram.toml`):
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic | extracted |
 | function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic | extracted |
-| read_access | <= 6 | ns | 2.237 | 3.253 | 1.752 | 2.912 | 2.732 | schematic | extracted |
-| bitline_split | >= 100 | mV | 359.3 | 278.97 | 320.06 | 223.49 | 396.46 | schematic | extracted |
+| read_access | <= 6 | ns | 2.238 | 3.254 | 1.752 | 2.912 | 2.735 | schematic | extracted |
+| bitline_split | >= 100 | mV | 359.25 | 278.3 | 320.05 | 223.34 | 396.51 | schematic | extracted |
 | highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564757 | 0.582818 | 0.550904 | 0.590768 | schematic | extracted |
 | dependable_ratio | <= 0.7 |  | 0.630076 |  |  |  |  | schematic | extracted |
 | dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic | extracted |
-| wake | <= 30 | ns | 22.7564 | 24.1432 | 22.1004 | 23.4668 | 23.3794 | schematic | extracted |
+| wake | <= 30 | ns | 22.7564 | 24.14 | 22.1004 | 23.4668 | 23.3795 | schematic | extracted |
 | retention_current | <= 15 | uA |  |  | 1.5856 |  |  | schematic | extracted |
-| supply_current | <= 250 | uA | 249.381 |  |  |  |  | schematic | extracted |
+| supply_current | <= 250 | uA | 248.579 |  |  |  |  | schematic | extracted |
 | margin_offset | >= 60 and <= 90 | mV | 76.333 | 74.899 | 72.61 | 63.862 | 68.182 | schematic | extracted |
-| model_agreement | <= 15 | % | no value | no value | no value | no value | no value | not run |  |
-| model_read_access | <= 6 | ns | no value | no value | no value | no value | no value | not run |  |
-| trim_bench | <= 0 |  | no value |  |  |  |  | not run |  |
-| trim_cases | >= 9 |  | no value |  |  |  |  | not run |  |
-| reset_test | <= 0 |  | no value |  |  |  |  | not run |  |
-| flow_violations | <= 0 |  | no value |  |  |  |  | not run |  |
-| flow_setup_slow | >= 0 | ns | no value |  |  |  |  | not run |  |
-| flow_hold_slow | >= 0 | ns | no value |  |  |  |  | not run |  |
-| flow_setup_fast | >= 0 | ns | no value |  |  |  |  | not run |  |
-| flow_hold_fast | >= 0 | ns | no value |  |  |  |  | not run |  |
+| model_agreement | <= 15 | % | 2.82926 | 3.94717 | 2.83984 | 3.17253 | 4.3232 | schematic |  |
+| model_read_access | <= 6 | ns | 2.1706 | 3.1197 | 1.7004 | 2.814 | 2.6181 | schematic |  |
+| trim_bench | <= 0 |  | 0 |  |  |  |  | configured |  |
+| trim_cases | >= 9 |  | 13 |  |  |  |  | configured |  |
+| reset_test | <= 0 |  | 0 |  |  |  |  | configured |  |
+| flow_violations | <= 0 |  | 0 |  |  |  |  | configured |  |
+| flow_setup_slow | >= 0 | ns | 7.0801 |  |  |  |  | configured |  |
+| flow_hold_slow | >= 0 | ns | 0.5957 |  |  |  |  | configured |  |
+| flow_setup_fast | >= 0 | ns | 8.8848 |  |  |  |  | configured |  |
+| flow_hold_fast | >= 0 | ns | 0.0984 |  |  |  |  | configured |  |
 | wake_later_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
 | power_reads | <= 0 | bits | 0 |  |  |  |  | schematic | extracted |
 | retention_data | <= 0 | cells |  |  | 0 |  |  | schematic | extracted |
@@ -71,26 +76,28 @@ The macro (`signoff/ardpairsram.toml`):
 | wordline_edge | <= 40 | ps | 29.74 | 38.3 | 29.07 | 37.02 | 36.62 | schematic | extracted |
 | pair_skew | <= 5 | ps | 0.02 | 0.04 | 0.03 | 0.03 | 0.03 | schematic | extracted |
 | trim_code0 | <= 60 | mV | -2.35904 | 136.28 | -2.40904 | -1.86754 | 215.351 | schematic | extracted |
-| trim_step_min | >= 80 | mV | 112.327 | 103.824 | 121.329 | 86.122 | 109.73 | schematic | extracted |
-| trim_step_max | <= 150 | mV | 235.014 | 134.999 | 199.444 | 134.662 | 168.066 | schematic | extracted |
-| wordline_off_at_sae | <= 300 | mV | 0.17112 | 0.169263 | 0.608279 | 0.41217 | 0.162531 | schematic | extracted |
-| block_select_margin | >= 100 | ps | 468 | 675 | 367 | 663 | 529 | schematic | extracted |
+| trim_step_min | >= 80 | mV | 115.52 | 101.166 | 121.329 | 86.176 | 107.45 | schematic | extracted |
+| trim_step_max | <= 150 | mV | 235.056 | 135.004 | 199.444 | 134.662 | 168.066 | schematic | extracted |
+| wordline_off_at_sae | <= 300 | mV | 0.170392 | 0.183523 | 0.608279 | 0.418616 | 0.162531 | schematic | extracted |
+| block_select_margin | >= 100 | ps | 468 | 675 | 370 | 663 | 528 | schematic | extracted |
 | write_margin | <= 0 | cells |  |  |  |  | 0 | schematic | extracted |
 | read_upsets_fs_hot | <= 0 | cells |  |  |  | 0 |  | schematic | extracted |
-
-column_wordline_edge equals the bitline bench's wordline_edge within 0.1 ps at every corner: both
-read the far one of sixteen extracted columns through the same pair gate and drivers.
+| model_search | <= 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |  |
+| model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
+| model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 
 Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
-"Trim steps outside the budget"). supply_current is met by 1 uA, inside the 3 uA spread between
-two windows of the supply run (Design failures, "Supply current over the limit"). The rows with no
-value are not built yet (the model, the trim bench, the reset test and the flow), and are on the
-pending list too. The crossing corners are run outside CI (Crossing corners); four of their rows
-miss and are listed as well.
+"Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs").
+supply_current is met by 1.4 uA, inside the 3 uA spread between two windows of the supply run
+(Design failures, "Supply current over the limit"); it moved from 249.4 to 248.6 uA with the
+redrawn leaf schematics. Their netlists match the old ones device for device but list the devices
+in another order, and a reordered copy of the old netlists moved the chain bench's figures by as
+much, so we take the move to be the solver's response to that order. The crossing corners are run outside CI (Crossing corners);
+four of their rows miss and are listed as well.
 
-Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.253 ns at
+Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.254 ns at
 ss_cold); dependable_ratio_60 missed (0.630, 23 of 40 samples over 0.60); sense_offset_sigma
-8.27 mV over 40 samples at tt; supply_current_code7 270.0 uA at tt; column_area 320.33 um2 (the
+8.27 mV over 40 samples at tt; supply_current_code7 270.1 uA at tt; column_area 320.33 um2 (the
 column's bounding box). All but column_area hold the extracted column.
 
 ## Running it
@@ -189,30 +196,34 @@ that vlnggen lists them, which `make cosim` checks.
 ## CPU time
 
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
-ngspice run, from its deck's start to its log's last line. Each run is one ngspice thread on a core
-of its own (six at a time, capped by memory, on 8 cores). The whole CI run took 59 minutes of
-wall-clock time; its ngspice runs took 317 minutes. The longest run was macro at ss_cold,
-26.1 minutes. Benches whose longest run is over the 20 minutes that the review asks for:
-macro at ss_cold (26.1 min). The macro keeps a 30-minute time-out, and what was tried is in Design failures, "Whole-macro run over 20
-minutes with the column extracted".
+run, from its deck's start to its log's last line, or a command bench's start to its end. Each run
+is one thread on a core of its own (six at a time, capped by memory, on 8 cores). The whole CI run
+took 68 minutes of wall-clock time; its runs took 330 minutes. The longest run was macro at
+sf_cold, 25.4 minutes, the only bench over the 20 minutes that the review asks for. The macro keeps
+a 30-minute time-out, and what was tried is in Design failures, "Whole-macro run over 20 minutes
+with the column extracted". The planted faults took another 5 minutes within the run.
 
 The column's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| column_read | 5 | 26.4 | 8.3 | sf_cold |
+| column_read | 5 | 32.9 | 11.2 | sf_cold |
 
 The macro's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| bitline | 5 | 29.1 | 9.8 | sf_cold |
-| chain | 5 | 31.4 | 11.6 | sf_cold |
-| disturb | 80 | 35.3 | 0.7 | tt_temp_125_vdd_1.62_sample_6 |
-| macro | 5 | 121.9 | 26.1 | ss_cold |
-| margin | 45 | 11.6 | 0.3 | tt_sample_17 |
-| power | 1 | 12.3 | 12.3 | tt |
-| powerup | 5 | 8.6 | 2.2 | sf_cold |
-| retention | 1 | 2.7 | 2.7 | ff_hot |
-| wake | 5 | 16.2 | 4.2 | ss_cold |
-| write_margin | 40 | 21.9 | 0.7 | sf_cold_sample_22 |
+| bitline | 5 | 28.5 | 7.3 | sf_cold |
+| chain | 5 | 29.4 | 11.3 | sf_cold |
+| disturb | 80 | 28.9 | 0.5 | tt_temp_125_vdd_1.62_sample_17 |
+| flow | 1 | 1.5 | 1.5 | tt |
+| macro | 5 | 121.7 | 25.4 | sf_cold |
+| margin | 45 | 10.1 | 0.3 | tt_sample_1 |
+| model | 5 | 24.5 | 5.6 | sf_cold |
+| power | 1 | 11.2 | 11.2 | tt |
+| powerup | 5 | 7.7 | 2.0 | sf_cold |
+| reset | 1 | 0.0 | 0.0 | tt |
+| retention | 1 | 1.1 | 1.1 | ff_hot |
+| trim_bench | 1 | 0.4 | 0.4 | tt |
+| wake | 5 | 13.5 | 3.4 | ss_cold |
+| write_margin | 40 | 18.3 | 0.6 | sf_cold_sample_34 |
