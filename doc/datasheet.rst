@@ -135,9 +135,9 @@ beside the macro in the host's logic.
    Q at the next CLK rise.
 #. At the first code for which both words are right, it stops. The fuse code is that code plus one
    guard step, and done rises.
-#. It raises fail when no code passes, or when the first pass is code 7, which has no guard step.
-   Done rises by cycle 20 after reset.
-#. The host fuses the fuse code into TRIM, releases MR, and runs with that code from then on.
+#. It raises fail instead when no code passes, or when the first pass is code 7, which has no guard
+   step. Done or fail rises by cycle 20 after reset, and the search then releases MR.
+#. The host fuses the fuse code into TRIM and runs with that code from then on.
 
 Because the margin-read offset (60 to 90 mV) is larger than the latch's own offset, the guard step
 on top of a margin-read pass leaves the normal-mode read with a split well above 100 mV.
