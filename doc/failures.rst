@@ -222,7 +222,7 @@ WLOFF) took 0.59 ns against 0.49 ns in the rows run, and its word line rose 90 p
   line rose and fell within 7 ps of the rows run.
 
 Model against transistors after both fixes: 2.170 against 2.234 ns at tt (2.9%), 3.118 against
-3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs. The macro bench keeps the default
+3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs (schematic blocks, extracted column). The macro bench keeps the default
 trtol for its run time. Its worst read at tt in the CI run of d810dd0 (2.238 ns at code 2) agrees
 with the model bench's trtol=1 read at the same code (2.234 ns), so the late chain of the first
 model deck (which had no step limit between accesses) did not show there.
@@ -231,7 +231,8 @@ Delay-chain units set by charge sharing, not by their legs
 ------------------------------------------------------------
 
 The delay chain's unit was meant to be starved by three legs that copy the cell's access and
-pull-down devices, so that its delay follows the cell current. In the rows run at ss_cold, the
+pull-down devices, so that its delay follows the cell current. In the model bench's rows deck at
+ss_cold (schematic blocks, run by hand on an edited copy of its netlist), the
 pull-down copies of all three legs typed at L 15 um instead of 0.15 um moved the word line's end
 at code 1 by 0.1 ps. Probing unit 0 shows why: SLOW falls 69 ps after the unit's input, as its
 charge shares onto LEG and the legs' junctions, and the restoring NAND, whose PMOS is four times its
@@ -245,7 +246,9 @@ Planted model fault
 -------------------
 
 The model's planted fault must be a slip in a block that gives the model its figures and must move
-a model row. Tried at ss_cold with the model bench, against 3.118 ns and 4.0% clean:
+a model row. Each slip was typed into a copy of the netlist that signoff wrote for the model bench at
+ss_cold, and bench/model.py was run on it by hand (schematic blocks, extracted column), against
+3.118 ns and 4.0% clean:
 
 1. One pull-down copy of the chain unit's legs at L 1.5 um for 0.15 um: each code's word line 18 ps
    longer, the model's access 3.137 ns, error 3.8%. The search chose code 1 as before. Not caught,
