@@ -263,3 +263,23 @@ ss_cold, and bench/model.py was run on it by hand (schematic blocks, extracted c
 
 The read access itself (3.1 ns at ss_cold against 6 ns) moves little under any single slip of the
 chain, because the search re-trims it, and the paths after SAE are gates with small loads.
+
+CI past its limit on a slower machine
+-------------------------------------
+
+The CI run of 1e805ca took 68 minutes and 330 CPU-minutes here. On another machine of the same kind
+every run took 1.6 to 2.8 times as long, all five whole-macro runs reached their 30-minute time-out,
+and the whole run passed the landing's 120 minutes (design review R33). We measured the unchanged
+macro bench at tt on this machine first (a copy of the run folder that signoff wrote, with the
+simulated time logged against the wall clock):
+
+- Alone on the 8 cores: 19.9 minutes (1187 s of CPU), 3.17 GB at most, 1190 ns simulated with the
+  schedule starting at edge 10. The operating point took 28 s, power-down, wake-up and the search
+  (edges 0 to 9) 111 s, and the schedule the rest: 365 s for the normal-mode steps, 366 s for the
+  high-speed steps and 320 s for the dependable steps, 20 to 23 s a cycle.
+- The first 300 ns of the same deck took about 234 s alone and 317 to 333 s as one of six copies at
+  once, 1.36 to 1.42 times as long. Each run holds over 3 GB, so the six share the memory bandwidth.
+- In those 300 ns ngspice took 3348 time points and rejected 1116 more, with 19954 iterations (4.5 a
+  point). Loading the devices took 203 s of the 285 s of transient time, and factoring 39 s.
+- The extracted column costs 18% against its schematics: 322 s against 273 s for the same 300 ns
+  side by side, with 148906 matrix entries against 101844.
