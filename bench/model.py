@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -70,9 +71,11 @@ def compose(body_path, folder, name, extra=""):
 def simulate(deck, folder, name):
     log = os.path.join(folder, f"{name}.log")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    start = time.monotonic()
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
+    print(f"model: the {name} run took {time.monotonic() - start:.0f} s", file=sys.stderr)
     with open(log, errors="replace") as handle:
         text = handle.read()
     # A failed measure is left at MISSING and caught by the records that use it.
@@ -296,6 +299,22 @@ def transistor_read(found):
     return worst * 1e9, errors
 
 
+def transistor_splits(found, column=15):
+    """The column's split at SAE in each read (mV), positive when it favours the stored bit."""
+    splits = []
+    for edge, word in ((2, 0x5555), (3, 0xAAAA)):
+        sign = 1.0 if word >> column & 1 else -1.0
+        splits.append(sign * records.need(found, f"split_e{edge}") * 1e3)
+    return splits
+
+
+def split_error_pct(model_mv, transistor_mv):
+    """Worst relative error of the model's split against each transistor read's."""
+    if not transistor_mv or min(transistor_mv) <= 0.0:
+        raise BenchError(f"the transistor splits {transistor_mv} mV do not favour the stored bits")
+    return max(abs(model_mv - split) / split * 100 for split in transistor_mv)
+
+
 # RUN
 
 def main():
@@ -334,7 +353,11 @@ def main():
         if timed:
             deck = compose(os.path.join(HERE, "model_read.sp"), folder, "read",
                            f".param code0={code & 1} code1={code >> 1 & 1} code2={code >> 2 & 1}")
-            transistor_ns, transistor_errors = transistor_read(simulate(deck, folder, "read"))
+            read = simulate(deck, folder, "read")
+            transistor_ns, transistor_errors = transistor_read(read)
+            if not transistor_errors:
+                split_error = split_error_pct(model["split_mv"], transistor_splits(read))
+                transistor_mv = min(transistor_splits(read))
     except (BenchError, records.RecordError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -357,6 +380,8 @@ def main():
         return 0
     print(f"transistor_t_read_ns = {transistor_ns:.6g}")
     print(f"error_pct = {abs(model['t_read_ns'] - transistor_ns) / transistor_ns * 100:.6g}")
+    print(f"transistor_split_mv = {transistor_mv:.6g}")
+    print(f"split_error_pct = {split_error:.6g}")
     return 0
 
 

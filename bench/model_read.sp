@@ -85,7 +85,8 @@ echo "rec v_supply $&v_supply"
 let half = v_supply/2
 
 * READS AT EDGES 2 AND 3
-* each bit's last crossing within 15 ns of the edge, and its level then
+* each bit's last crossing within 15 ns of the edge, and its level then, and the far column's
+* split at SAE's rise
 foreach e 2 3
   let t_edge = 1e99
   let edge_count = $e + 1
@@ -100,6 +101,15 @@ foreach e 2 3
     meas tran level find v(q$b) at=$&t_stop
     echo "rec q_e{$e}_b{$b} $&level"
   end
+  let t_sae = 1e99
+  meas tran t_sae when v(xmacro.sae)=$&half rise=1 from=$&t_edge to=$&t_stop
+  echo "rec t_sae_e{$e} $&t_sae"
+  let v_bl = 1e99
+  let v_blb = 1e99
+  meas tran v_bl find v(xmacro.xarray.xc15.bl) at=$&t_sae
+  meas tran v_blb find v(xmacro.xarray.xc15.blb) at=$&t_sae
+  let split = v_bl - v_blb
+  echo "rec split_e{$e} $&split"
 end
 write model_read.raw v(clk) v(xmacro.wl1) v(xmacro.xarray.wl1_col15) v(xmacro.xarray.xc15.bl) v(xmacro.xarray.xc15.blb) v(xmacro.sae) v(q15)
 .endc
