@@ -11,7 +11,7 @@ FLAGS = ["--binary", "--timing", "--no-sched-zero-delay", "-j", "1", "--timescal
 
 FIGURES = ("cases", "failures")
 FIGURE = re.compile(r"^(\w+) = (.*)$")
-CASE = re.compile(r"^case (\w+): (pass|MISS), ")
+CASE = re.compile(r"^case (\w+): (pass|MISS), (first pass at code [0-7]|no code passes), ")
 
 
 class BenchError(Exception):
@@ -21,6 +21,7 @@ class BenchError(Exception):
 def read_output(lines):
     figures = {}
     case_lines = []
+    outcomes = set()  # first passes that the model's reads showed, codes 0 to 7 and none
     misses = 0
     for line in lines:
         line = line.rstrip()
@@ -29,6 +30,7 @@ def read_output(lines):
             if not match:
                 raise BenchError(f"unreadable case line: {line!r}")
             case_lines.append(line)
+            outcomes.add(match.group(3))
             misses += match.group(2) == "MISS"
             continue
 
@@ -47,8 +49,8 @@ def read_output(lines):
             raise BenchError(f"no {name} line")
 
     # the counts must agree with the case lines
-    if figures["cases"] != len(case_lines):
-        raise BenchError(f"cases = {figures['cases']} but {len(case_lines)} case lines")
+    if figures["cases"] != len(outcomes):
+        raise BenchError(f"cases = {figures['cases']} but the case lines show {len(outcomes)} first passes")
     if figures["failures"] != misses:
         raise BenchError(f"failures = {figures['failures']} but {misses} cases missed")
     return figures, case_lines

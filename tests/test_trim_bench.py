@@ -22,14 +22,14 @@ def replaced(lines, old, new):
 class ReadOutputTest(unittest.TestCase):
     def test_all_cases_passed(self):
         figures, cases = trim_bench.read_output(case_lines("trim_bench_passed.log"))
-        self.assertEqual(figures, {"cases": 13, "failures": 0})
+        self.assertEqual(figures, {"cases": 9, "failures": 0})
         self.assertEqual(len(cases), 13)
         self.assertTrue(cases[0].startswith("case first_pass_0: pass, "))
         self.assertTrue(cases[-1].startswith("case access_near_cycle: pass, "))
 
     def test_guard_step_dropped(self):
         figures, cases = trim_bench.read_output(case_lines("trim_bench_guard_dropped.log"))
-        self.assertEqual(figures, {"cases": 13, "failures": 11})
+        self.assertEqual(figures, {"cases": 9, "failures": 11})
         missed = [line.split(":")[0] for line in cases if ": MISS, " in line]
         self.assertEqual(len(missed), 11)
         self.assertNotIn("case first_pass_7", missed)
@@ -48,10 +48,19 @@ class ReadOutputTest(unittest.TestCase):
             trim_bench.read_output(lines)
 
     def test_cases_must_match_the_case_lines(self):
-        for count in ("12", "14"):
-            lines = replaced(case_lines("trim_bench_passed.log"), "cases = 13", f"cases = {count}")
+        for count in ("8", "10", "13"):
+            lines = replaced(case_lines("trim_bench_passed.log"), "cases = 9", f"cases = {count}")
             with self.assertRaises(trim_bench.BenchError):
                 trim_bench.read_output(lines)
+
+    def test_cases_count_distinct_first_passes(self):
+        # without the no_pass case, the other twelve show eight first passes
+        lines = [line for line in case_lines("trim_bench_passed.log") if not line.startswith("case no_pass")]
+        with self.assertRaises(trim_bench.BenchError):
+            trim_bench.read_output(lines)
+        figures, cases = trim_bench.read_output(replaced(lines, "cases = 9", "cases = 8"))
+        self.assertEqual(figures["cases"], 8)
+        self.assertEqual(len(cases), 12)
 
     def test_missing_figure_fails(self):
         with self.assertRaises(trim_bench.BenchError):
@@ -119,7 +128,7 @@ class RunTest(unittest.TestCase):
             code, printed, _ = self.main(folder, self.fake_verilator(folder))
         self.assertEqual(code, 0)
         lines = printed.splitlines()
-        self.assertEqual(lines[-2:], ["cases = 13", "failures = 0"])
+        self.assertEqual(lines[-2:], ["cases = 9", "failures = 0"])
         self.assertEqual(len([line for line in lines if line.startswith("case ")]), 13)
 
     def test_misses_are_passed_through(self):

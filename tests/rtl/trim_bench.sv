@@ -3,7 +3,7 @@
 
 module trim_bench;
 
-    localparam int CASES = 13;
+    localparam int CASES = 13;           // cases run; the figure counts their distinct first passes
     localparam int NONE = 8;             // no code passes
     localparam int RESET_CYCLES = 2;
     localparam int LAST_CYCLE = 24;      // CLK rises checked after reset
@@ -89,6 +89,8 @@ module trim_bench;
     int cycle;  // CLK rises since reset was released
 
     int errors [CASES];
+    logic [7:0] zero_right [CASES];  // codes at which the model read 0x5555 right
+    logic [7:0] one_right [CASES];   // and 0xAAAA
     int result_cycle [CASES];  // first cycle with done or fail
     logic result_done [CASES];
     logic result_fail [CASES];
@@ -172,6 +174,28 @@ module trim_bench;
             .access_ns(access_ns)
         );
 
+        // FIRST PASS SEEN
+        // Each edge's Q answers the read of the edge before, as the search samples it.
+        logic read_pending;
+        logic [3:0] read_addr;
+        logic [2:0] read_code;
+
+        initial begin
+            read_pending = 1'b0;
+            zero_right[i] = '0;
+            one_right[i] = '0;
+        end
+
+        always @(posedge clk) begin
+            if (read_pending && read_addr == 4'd0 && q === 16'h5555)
+                zero_right[i][read_code] <= 1'b1;
+            if (read_pending && read_addr == 4'd1 && q === 16'hAAAA)
+                one_right[i][read_code] <= 1'b1;
+            read_pending <= rst_n && ce && !we;
+            read_addr <= addr;
+            read_code <= trim;
+        end
+
         task automatic expect_value(input string name, input int seen, input int wanted);
             if (seen != wanted) begin
                 if (errors[i] == 0)
@@ -236,32 +260,47 @@ module trim_bench;
         return $sformatf("%s at cycle %0d with fuse_code %0d", flags, at_cycle, fuse);
     endfunction
 
+    function automatic int measured_pass(input int index);
+        for (int code = 0; code < 8; code++)
+            if (zero_right[index][code] && one_right[index][code])
+                return code;
+        return NONE;
+    endfunction
+
     function automatic string first_pass_text(input int pass);
         return pass == NONE ? "no code passes" : $sformatf("first pass at code %0d", pass);
     endfunction
 
     initial begin
         int failures;
+        logic [NONE:0] outcomes;  // first passes seen, codes 0 to 7 and none
         string expected;
         string seen;
 
         wait (cycle == LAST_CYCLE + 1);
         failures = 0;
+        outcomes = '0;
         for (int i = 0; i < CASES; i++) begin
+            outcomes[measured_pass(i)] = 1'b1;
+            if (measured_pass(i) != FIRST_PASS[i]) begin
+                $display("check %s: the model's reads first pass at %0d, the case expects %0d", NAME[i],
+                         measured_pass(i), FIRST_PASS[i]);
+                errors[i]++;
+            end
             expected = outcome(expect_done(FIRST_PASS[i]), !expect_done(FIRST_PASS[i]),
                                expect_cycle(FIRST_PASS[i]), expect_fuse(FIRST_PASS[i]));
             if (errors[i] == 0)
                 $display("case %s: pass, %s, %s, longest access %.3f ns", NAME[i],
-                         first_pass_text(FIRST_PASS[i]), expected, longest_access_ns[i]);
+                         first_pass_text(measured_pass(i)), expected, longest_access_ns[i]);
             else begin
                 failures++;
                 seen = outcome(result_done[i], result_fail[i], result_cycle[i], result_fuse[i]);
                 $display("case %s: MISS, %s, expected %s, seen %s, %0d wrong checks, %s", NAME[i],
-                         first_pass_text(FIRST_PASS[i]), expected, seen, errors[i],
+                         first_pass_text(measured_pass(i)), expected, seen, errors[i],
                          $sformatf("longest access %.3f ns", longest_access_ns[i]));
             end
         end
-        $display("cases = %0d", CASES);
+        $display("cases = %0d", $countones(outcomes));
         $display("failures = %0d", failures);
         $finish;
     end
