@@ -3,19 +3,25 @@ margin-read offset of the column's sense amplifier
 * already splits the bitlines by 200 mV or more. So the stored 1 on WL14 and the stored 0 on
 * WL12 are both read, with equal base pulses, and x lengthens one of them: x > 0 the 1,
 * x < 0 the 0. The split then passes smoothly through zero, at a common-mode drop.
-.param x=0 mr=0 edge=100p base=120p start=1.2n
+.param x=0 mr=0 edge=100p base=120p start=0.4n
 .param wone={base+max(x,0)} wzero={base+max(-x,0)}
 
 * SUPPLIES
+* The periphery runs on VDDP behind the header, as in the macro. The header starts awake, with
+* PD and CLK low, so no wake-up is simulated.
 vdd vdd 0 {vdd}
-vddp vddp 0 {vdd}
+vpd pd 0 0
+vclk clk 0 0
+xheader pd clk rstb clamp vdd vddp 0 header
+.ic v(vddp)={vdd} v(xheader.fs)={vdd} v(xheader.fm)=0 v(xheader.on)={vdd} v(xheader.off)=0
+.ic v(xheader.x)={vdd}
 
 * SOURCES
-vpre pre_in 0 pwl(0 0 1n 0 1.1n {vdd})
+vpre pre_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
 vone one_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+wone} {vdd} {start+wone+edge} 0)
 vzero zero_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+wzero} {vdd} {start+wzero+edge} 0)
-vmrs mrs_in 0 pwl(0 0 1.9n 0 2n {vdd*mr})
-vsae sae_in 0 pwl(0 0 2.1n 0 2.2n {vdd})
+vmrs mrs_in 0 pwl(0 0 1.1n 0 1.2n {vdd*mr})
+vsae sae_in 0 pwl(0 0 1.3n 0 1.4n {vdd})
 
 * DRIVERS
 xidle 0 0 0 vdd vdd idle sky130_fd_sc_hd__buf_2
@@ -43,7 +49,7 @@ xloadsob sob 0 0 vddp vddp sob_load sky130_fd_sc_hd__inv_1
 .ic v(xcol.xp5_q0)=0 v(xcol.xp5_qb0)={vdd} v(xcol.xp5_q1)={vdd} v(xcol.xp5_qb1)=0
 .ic v(xcol.xp6_q0)=0 v(xcol.xp6_qb0)={vdd} v(xcol.xp6_q1)={vdd} v(xcol.xp6_qb1)=0
 
-.save v(vdd) v(so) v(sob) v(sae) v(xcol.bl) v(xcol.blb)
+.save v(vdd) v(vddp) v(so) v(sob) v(sae) v(xcol.bl) v(xcol.blb)
 
 .control
 set num_threads=1
@@ -69,11 +75,11 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam x = $&mid
     reset
-    tran 2p 2.7n 0 10p
+    tran 2p 1.9n 0 10p
     let vso = 1e99
     let vsob = 1e99
-    meas tran vso find v(so) at=2.6n
-    meas tran vsob find v(sob) at=2.6n
+    meas tran vso find v(so) at=1.8n
+    meas tran vsob find v(sob) at=1.8n
     if vso > vsob
       let hi = mid
     else
@@ -109,7 +115,7 @@ while pass < 2
   end
   alterparam x = $&mid
   reset
-  tran 2p 2.7n 0 10p
+  tran 2p 1.9n 0 10p
   let half = v(vdd)[0] / 2
   let tsae = 1e99
   let vbl = 1e99
@@ -118,10 +124,15 @@ while pass < 2
   meas tran vbl find v(xcol.bl) at=$&tsae
   meas tran vblb find v(xcol.blb) at=$&tsae
   let split = vbl - vblb
+  let vsupply = 1e99
+  meas tran vsupply find v(vddp) at=$&tsae
+  let supply = vsupply / v(vdd)[0]
   if pass = 0
     echo "rec split_off $&split"
+    echo "rec vddp_off $&supply"
   else
     echo "rec split_on $&split"
+    echo "rec vddp_on $&supply"
   end
   let pass = pass + 1
 end

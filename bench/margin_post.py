@@ -7,6 +7,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import records  # noqa: E402
 
+SUPPLY_FLOOR = 0.9
+
 
 def bracket(found, name, reach):
     low = records.need(found, f"{name}_lo")
@@ -17,6 +19,10 @@ def bracket(found, name, reach):
 
 
 def compute(found):
+    # VDDP at SAE over VDD: a header that never woke leaves the periphery unpowered.
+    for name in ("vddp_off", "vddp_on"):
+        if records.need(found, name) < SUPPLY_FLOOR:
+            raise records.RecordError(f"{name} is {found[name]:.3g} of VDD: the header is not on")
     reach = records.need(found, "xmax")
     bracket(found, "off", reach)
     bracket(found, "on", reach)

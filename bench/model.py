@@ -18,6 +18,7 @@ KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 BUFFERS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8",
            "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__inv_1"]
+SUPPLY_FLOOR = 0.9  # least VDDP over VDD in the column run
 VERILATOR_FLAGS = ["--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ns/1ps", "-j", "1"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -83,6 +84,9 @@ def simulate(deck, folder, name):
               if re.match(r"\s*(error|fatal)\b", line, re.I) and "measure" not in line]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed on {name} (exit {status}): {' / '.join(errors[:3])}")
+    # The header and the cells start from initial conditions, which hold only in a true operating point.
+    if "Transient op finished" in text:
+        raise BenchError(f"the {name} run found its operating point only by the transient fallback")
     return records.parse(text.splitlines())
 
 
@@ -183,6 +187,10 @@ def column_figures(found):
     """Slopes (mV/ns), onset, resolve law and output delay (ns) from the column deck."""
     figures = {}
     for mode, name in enumerate(("normal", "fast", "dependable")):
+        supply = records.need(found, f"m{mode}_vddp")
+        if supply < SUPPLY_FLOOR:
+            raise BenchError(f"{name} mode: VDDP fell to {supply:.3g} of VDD, so the header is not on")
+
         def pick(read, what):
             return records.need(found, f"m{mode}_r{read}_{what}")
         short_split = mean(pick(read, "split") for read in (0, 1))
@@ -201,7 +209,8 @@ def column_figures(found):
             figures["split_ref_mv"] = long_split * 1e3
             figures["resolve_ns"] = long_resolve * 1e9
             figures["resolve_tau_ns"] = (short_resolve - long_resolve) / math.log(long_split / short_split) * 1e9
-            figures["output_ns"] = mean(pick(read, "output") for read in (1, 2, 3)) * 1e9
+            # Q's slower edge, since the access ends with the word's last bit
+            figures["output_ns"] = max(pick(read, "output") for read in (1, 2, 3)) * 1e9
     return figures
 
 
@@ -280,12 +289,13 @@ def run_model(block, folder):
 
 
 # TRANSISTOR READ
+READS = ((0, 0x5555), (1, 0xAAAA))  # CLK edge of each measured read and the word it returns
 
 def transistor_read(found):
-    """Worst clock-to-Q of the reads at edges 2 and 3, and wrong bits (row 0 holds 0x5555)."""
+    """Worst clock-to-Q of the two measured reads, and wrong bits."""
     worst, errors = 0.0, 0
     half = records.need(found, "v_supply") / 2
-    for edge, word in ((2, 0x5555), (3, 0xAAAA)):
+    for edge, word in READS:
         clock = records.need(found, f"t_edge{edge}")
         for bit in range(16):
             crossing = records.need(found, f"t_q_e{edge}_b{bit}")
@@ -302,7 +312,7 @@ def transistor_read(found):
 def transistor_splits(found, column=15):
     """The column's split at SAE in each read (mV), positive when it favours the stored bit."""
     splits = []
-    for edge, word in ((2, 0x5555), (3, 0xAAAA)):
+    for edge, word in READS:
         sign = 1.0 if word >> column & 1 else -1.0
         splits.append(sign * records.need(found, f"split_e{edge}") * 1e3)
     return splits
@@ -337,7 +347,7 @@ def main():
 
         # block runs
         block = {}
-        deck = compose(os.path.join(HERE, "model_column.sp"), folder, "column")
+        deck = compose(os.path.join(HERE, "model_column.sp"), folder, "column", f".include {loads}")
         block.update(column_figures(simulate(deck, folder, "column")))
         deck = compose(os.path.join(HERE, "margin.sp"), folder, "margin")
         block.update(margin_post.compute(simulate(deck, folder, "margin")))

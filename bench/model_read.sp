@@ -1,9 +1,8 @@
 ardpairsram model: a normal-mode read of the whole macro at the model's searched code
 * Run by bench/model.py, which sets the code (bits code0, code1, code2) and puts the corner's header,
-* the cells and the kit's cells ahead of it. Edge k of CLK is at 10 ns + 20 ns * k. The macro
-* wakes from power-down with the array holding the checker pattern (as the wake bench), and edges 1,
-* 2 and 3 read rows 1, 0 and 1 in normal mode, margin-read off, so every Q bit toggles at edges 2
-* and 3.
+* the cells and the kit's cells ahead of it. Edge k of CLK is at 2 ns + 20 ns * k. The macro starts
+* awake with the array holding the checker pattern and Q holding row 1's word, and edges 0 and 1
+* read rows 0 and 1 in normal mode, margin-read off, so every Q bit toggles at both.
 
 * Device bypass and reltol 2e-3 as in the other macro-level decks, with trtol=1 as in the chain bench:
 * with the default trtol the chain and the decoder came out about 70 ps slow at tt.
@@ -11,21 +10,43 @@ ardpairsram model: a normal-mode read of the whole macro at the model's searched
 .include spice/array.spice
 .include spice/ardpairsram.spice
 .include bench/state_checker.spice
-.ic v(xmacro.vddp)=0 v(xmacro.xheader.fs)=0 v(xmacro.xheader.fm)={vdd}
-.ic v(xmacro.xheader.on)=0 v(xmacro.xheader.x)=0
+
+* STARTING STATE
+* The operating point starts with the header on and VDDP up, and every latch of the macro held:
+* the header's, the control's flip-flops (slaves at Q = 0) and, below, the output latches. The
+* cells are set by the checker pattern. Left free, the flip-flops cost a long gmin stepping at
+* sf_cold.
+.ic v(xmacro.vddp)={vdd} v(xmacro.xheader.fs)={vdd} v(xmacro.xheader.fm)=0
+.ic v(xmacro.xheader.on)={vdd} v(xmacro.xheader.off)=0 v(xmacro.xheader.x)={vdd}
+.ic v(xmacro.xcontrol.xa0f.s)={vdd} v(xmacro.xcontrol.xa1f.s)={vdd} v(xmacro.xcontrol.xa2f.s)={vdd} v(xmacro.xcontrol.xa3f.s)={vdd}
+.ic v(xmacro.xcontrol.xd0f.s)={vdd} v(xmacro.xcontrol.xd1f.s)={vdd} v(xmacro.xcontrol.xd2f.s)={vdd} v(xmacro.xcontrol.xd3f.s)={vdd}
+.ic v(xmacro.xcontrol.xd4f.s)={vdd} v(xmacro.xcontrol.xd5f.s)={vdd} v(xmacro.xcontrol.xd6f.s)={vdd} v(xmacro.xcontrol.xd7f.s)={vdd}
+.ic v(xmacro.xcontrol.xd8f.s)={vdd} v(xmacro.xcontrol.xd9f.s)={vdd} v(xmacro.xcontrol.xd10f.s)={vdd} v(xmacro.xcontrol.xd11f.s)={vdd}
+.ic v(xmacro.xcontrol.xd12f.s)={vdd} v(xmacro.xcontrol.xd13f.s)={vdd} v(xmacro.xcontrol.xd14f.s)={vdd} v(xmacro.xcontrol.xd15f.s)={vdd}
+.ic v(xmacro.xcontrol.xwef.s)={vdd} v(xmacro.xcontrol.xmrf.s)={vdd} v(xmacro.xcontrol.xt0f.s)={vdd} v(xmacro.xcontrol.xt1f.s)={vdd}
+.ic v(xmacro.xcontrol.xt2f.s)={vdd} v(xmacro.xcontrol.xact.s)={vdd}
+
+* OUTPUT LATCHES
+* Q starts at 0xAAAA, row 1's word.
+.ic v(xmacro.xio.xb0.held)=0 v(xmacro.xio.xb0.heldb)={vdd} v(xmacro.xio.xb1.held)={vdd} v(xmacro.xio.xb1.heldb)=0
+.ic v(xmacro.xio.xb2.held)=0 v(xmacro.xio.xb2.heldb)={vdd} v(xmacro.xio.xb3.held)={vdd} v(xmacro.xio.xb3.heldb)=0
+.ic v(xmacro.xio.xb4.held)=0 v(xmacro.xio.xb4.heldb)={vdd} v(xmacro.xio.xb5.held)={vdd} v(xmacro.xio.xb5.heldb)=0
+.ic v(xmacro.xio.xb6.held)=0 v(xmacro.xio.xb6.heldb)={vdd} v(xmacro.xio.xb7.held)={vdd} v(xmacro.xio.xb7.heldb)=0
+.ic v(xmacro.xio.xb8.held)=0 v(xmacro.xio.xb8.heldb)={vdd} v(xmacro.xio.xb9.held)={vdd} v(xmacro.xio.xb9.heldb)=0
+.ic v(xmacro.xio.xb10.held)=0 v(xmacro.xio.xb10.heldb)={vdd} v(xmacro.xio.xb11.held)={vdd} v(xmacro.xio.xb11.heldb)=0
+.ic v(xmacro.xio.xb12.held)=0 v(xmacro.xio.xb12.heldb)={vdd} v(xmacro.xio.xb13.held)={vdd} v(xmacro.xio.xb13.heldb)=0
+.ic v(xmacro.xio.xb14.held)=0 v(xmacro.xio.xb14.heldb)={vdd} v(xmacro.xio.xb15.held)={vdd} v(xmacro.xio.xb15.heldb)=0
 
 vhost vdd 0 {vdd}
 vmacro vmac 0 {vdd}
 
 * HOST
-vclk clk0 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vpd pdd0 0 pwl(0 0 1n 0)
-* the host register is set at the start, so PD is high until edge 0 clocks in the low D
-vpdset pdset0 0 pwl(0 0 2n 0 2.1n {vdd})
-vce ce0 0 pwl(0 0 10.3n 0 10.4n {vdd})
+vclk clk0 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+vpd pd0 0 0
+vce ce0 0 pwl(0 0 0.5n 0 0.6n {vdd})
 vwe we0 0 0
-* rows 1, 0, 1 at edges 1, 2, 3
-va0 a00 0 pwl(0 0 10.3n 0 10.4n {vdd} 30.3n {vdd} 30.4n 0 50.3n 0 50.4n {vdd})
+* rows 0 and 1 at edges 0 and 1
+va0 a00 0 pwl(0 0 12n 0 12.1n {vdd})
 va1 a10 0 0
 va2 a20 0 0
 va3 a30 0 0
@@ -36,8 +57,7 @@ vtrim0 trim00 0 {vdd*code0}
 vtrim1 trim10 0 {vdd*code1}
 vtrim2 trim20 0 {vdd*code2}
 xbclk clk0 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-xbpdset pdset0 0 0 vdd vdd pdset sky130_fd_sc_hd__buf_2
-xfpd clk pdd0 pdset 0 0 vdd vdd pd sky130_fd_sc_hd__dfstp_1
+xbpd pd0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xbce ce0 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
 xbwe we0 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 xba0 a00 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
@@ -78,16 +98,16 @@ cq15 q15 0 20f
 set num_threads=1
 save clk high q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save xmacro.sae xmacro.wl0 xmacro.wl1 xmacro.xarray.wl1_col15 xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
-tran 0.2n 86n
+tran 0.2n 38n
 let v_supply = 1e99
-meas tran v_supply find v(high) at=5n
+meas tran v_supply find v(high) at=1n
 echo "rec v_supply $&v_supply"
 let half = v_supply/2
 
-* READS AT EDGES 2 AND 3
+* READS AT EDGES 0 AND 1
 * each bit's last crossing within 15 ns of the edge, and its level then, and the far column's
 * split at SAE's rise
-foreach e 2 3
+foreach e 0 1
   let t_edge = 1e99
   let edge_count = $e + 1
   meas tran t_edge when v(clk)=$&half rise=$&edge_count

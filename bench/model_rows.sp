@@ -11,23 +11,20 @@ ardpairsram model: clock to word line, the word-line width of each code and SAE,
 vvdd vdd 0 {vdd}
 
 * STIMULUS
-* CLK rises at 2 ns + 10 ns * k. PD comes from a host flip-flop set at the start, so it falls after
-* edge 0 and the header wakes the periphery. Edge 1 is idle, edges 2 to 9 read row 0 at codes 0 to 7,
-* and TRIM changes halfway between edges.
-vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+* CLK rises at 2 ns + 20 ns * k, the macro's cycle, and edges 0 to 7 read row 0 at codes 0 to 7.
+* TRIM changes halfway between edges.
+vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 vpd pd_source 0 0
-vpdset pdset_source 0 pwl 0 0 1n 0 1.1n {vdd}
-vce ce_source 0 pwl 0 0 15n 0 15.1n {vdd}
-vtrim0 trim0_source 0 pwl 0 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd} 57n {vdd} 57.1n 0
-+ 67n 0 67.1n {vdd} 77n {vdd} 77.1n 0 87n 0 87.1n {vdd}
-vtrim1 trim1_source 0 pwl 0 0 37n 0 37.1n {vdd} 57n {vdd} 57.1n 0 77n 0 77.1n {vdd}
-vtrim2 trim2_source 0 pwl 0 0 57n 0 57.1n {vdd}
+vce ce_source 0 pwl 0 0 0.5n 0 0.6n {vdd}
+vtrim0 trim0_source 0 pwl 0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 52n 0 52.1n {vdd} 72n {vdd} 72.1n 0
++ 92n 0 92.1n {vdd} 112n {vdd} 112.1n 0 132n 0 132.1n {vdd}
+vtrim1 trim1_source 0 pwl 0 0 32n 0 32.1n {vdd} 72n {vdd} 72.1n 0 112n 0 112.1n {vdd}
+vtrim2 trim2_source 0 pwl 0 0 72n 0 72.1n {vdd}
 vlow low_source 0 0
 
 * INPUT BUFFERS
 xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-xpdset pdset_source 0 0 vdd vdd pdset sky130_fd_sc_hd__buf_2
-xpd clk pd_source pdset 0 0 vdd vdd pd sky130_fd_sc_hd__dfstp_1
+xpd pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xce ce_source 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
 xtrim0 trim0_source 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xtrim1 trim1_source 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
@@ -35,8 +32,18 @@ xtrim2 trim2_source 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xidle low_source 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * HEADER
+* The operating point starts with the header on and VDDP up, as after a wake, and the header's and
+* the control's latches held (flip-flop slaves at Q = 0).
 xheader pd clk rstb clamp vdd vddp 0 header
-.ic v(vddp)=0 v(xheader.fs)=0 v(xheader.fm)={vdd} v(xheader.on)=0 v(xheader.x)=0
+.ic v(vddp)={vdd} v(xheader.fs)={vdd} v(xheader.fm)=0 v(xheader.on)={vdd} v(xheader.off)=0
+.ic v(xheader.x)={vdd}
+.ic v(xcontrol.xa0f.s)={vdd} v(xcontrol.xa1f.s)={vdd} v(xcontrol.xa2f.s)={vdd} v(xcontrol.xa3f.s)={vdd}
+.ic v(xcontrol.xd0f.s)={vdd} v(xcontrol.xd1f.s)={vdd} v(xcontrol.xd2f.s)={vdd} v(xcontrol.xd3f.s)={vdd}
+.ic v(xcontrol.xd4f.s)={vdd} v(xcontrol.xd5f.s)={vdd} v(xcontrol.xd6f.s)={vdd} v(xcontrol.xd7f.s)={vdd}
+.ic v(xcontrol.xd8f.s)={vdd} v(xcontrol.xd9f.s)={vdd} v(xcontrol.xd10f.s)={vdd} v(xcontrol.xd11f.s)={vdd}
+.ic v(xcontrol.xd12f.s)={vdd} v(xcontrol.xd13f.s)={vdd} v(xcontrol.xd14f.s)={vdd} v(xcontrol.xd15f.s)={vdd}
+.ic v(xcontrol.xwef.s)={vdd} v(xcontrol.xmrf.s)={vdd} v(xcontrol.xt0f.s)={vdd} v(xcontrol.xt1f.s)={vdd}
+.ic v(xcontrol.xt2f.s)={vdd} v(xcontrol.xact.s)={vdd}
 
 * CONTROL, CHAIN AND DECODER
 xcontrol clk ce low low low low low
@@ -56,16 +63,17 @@ xloads wl0 wl1 sae preb vddp 0 column_loads
 .control
 set num_threads=1
 save v(clk) v(sae) v(xloads.wl0_col15)
-tran 0.2n 100n
+tran 0.2n 160n
 
 let supply = @vvdd[dc]
 let half = supply / 2
 
 * ONE READ PER CODE
-* CLK at the macro's pin, the far word line's 50% crossings and SAE's rise after edge code + 2
+* CLK at the macro's pin, the far word line's 50% crossings and SAE's rise after edge code, in a
+* window that reaches the next edge, so that a late SAE is still seen
 foreach code 0 1 2 3 4 5 6 7
-  let t_from = 21n + $code * 10n
-  let t_stop = t_from + 9n
+  let t_from = 1n + $code * 20n
+  let t_stop = t_from + 19n
   let t_clk = 1e99
   meas tran t_clk when v(clk)=$&half rise=1 from=$&t_from to=$&t_stop
   echo rec clk_c{$code} $&t_clk

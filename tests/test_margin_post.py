@@ -36,6 +36,12 @@ class MarginPostTest(unittest.TestCase):
         with self.assertRaises(records.RecordError):
             figures("margin_garbled_split.log")
 
+    def test_header_left_off_fails(self):
+        found = records.read_log(os.path.join(HERE, "cases", "margin_typical.log"))
+        found["vddp_on"] = 0.02
+        with self.assertRaises(records.RecordError):
+            margin_post.compute(found)
+
     def test_main_reports_failure(self):
         stderr = sys.stderr
         sys.stderr = io.StringIO()

@@ -14,6 +14,7 @@ def column_records(slopes=(1000.0, 2000.0, 1200.0), onset=0.02e-9, resolve=(0.12
     """Four reads a mode at 0.15 and 0.35 ns whose splits follow slope * (width - onset)."""
     found = {}
     for mode, slope in enumerate(slopes):
+        found[f"m{mode}_vddp"] = 0.99
         for read, width in enumerate((0.15e-9, 0.15e-9, 0.35e-9, 0.35e-9)):
             prefix = f"m{mode}_r{read}_"
             found[prefix + "width"] = width
@@ -36,6 +37,17 @@ class ColumnFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["resolve_ns"], 0.10, places=9)
         # 20 ps over a split ratio of 330/130
         self.assertAlmostEqual(figures["resolve_tau_ns"], 0.02 / math.log(330 / 130), places=9)
+
+    def test_output_takes_the_slower_edge(self):
+        found = column_records()
+        found["m0_r2_output"] = 0.5e-9
+        self.assertAlmostEqual(model.column_figures(found)["output_ns"], 0.5, places=9)
+
+    def test_header_left_off_fails(self):
+        found = column_records()
+        found["m1_vddp"] = 0.3
+        with self.assertRaises(model.BenchError):
+            model.column_figures(found)
 
     def test_slope_doubles(self):
         figures = model.column_figures(column_records(slopes=(2000.0, 2000.0, 1200.0)))
@@ -98,8 +110,8 @@ class RowsFigures(unittest.TestCase):
 
 def read_records(delays=((2.0e-9,) * 16, (2.0e-9,) * 16), words=(0x5555, 0xAAAA)):
     found = {"v_supply": 1.8}
-    for (edge, word), bit_delays in zip(zip((2, 3), words), delays):
-        clock = 10e-9 + 20e-9 * edge
+    for (edge, word), bit_delays in zip(zip((0, 1), words), delays):
+        clock = 2e-9 + 20e-9 * edge
         found[f"t_edge{edge}"] = clock
         for bit in range(16):
             found[f"t_q_e{edge}_b{bit}"] = clock + bit_delays[bit]
@@ -118,12 +130,31 @@ class TransistorRead(unittest.TestCase):
 
     def test_wrong_and_unmoved_bits(self):
         found = read_records(words=(0x5554, 0xAAAA))
-        found["t_q_e3_b4"] = -1
+        found["t_q_e1_b4"] = -1
         self.assertEqual(model.transistor_read(found)[1], 2)
+
+    def test_split_signed_by_the_stored_bit(self):
+        found = read_records()
+        found["split_e0"] = -0.200  # column 15 of 0x5555 holds 0
+        found["split_e1"] = 0.250
+        self.assertEqual([round(split, 9) for split in model.transistor_splits(found)], [200.0, 250.0])
+        # 10% against the first read and 12% against the second
+        self.assertAlmostEqual(model.split_error_pct(220.0, model.transistor_splits(found)), 12.0, places=9)
+
+    def test_split_against_the_stored_bit_fails(self):
+        found = read_records()
+        found["split_e0"] = 0.200
+        found["split_e1"] = 0.250
+        with self.assertRaises(model.BenchError):
+            model.split_error_pct(220.0, model.transistor_splits(found))
+
+    def test_missing_split_fails(self):
+        with self.assertRaises(records.RecordError):
+            model.transistor_splits(read_records())
 
     def test_missing_bit_fails(self):
         found = read_records()
-        del found["q_e3_b15"]
+        del found["q_e1_b15"]
         with self.assertRaises(records.RecordError):
             model.transistor_read(found)
 
