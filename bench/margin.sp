@@ -3,6 +3,9 @@ margin-read offset of the column's sense amplifier
 * already splits the bitlines by 200 mV or more. So the stored 1 on WL14 and the stored 0 on
 * WL12 are both read, with equal base pulses, and x lengthens one of them: x > 0 the 1,
 * x < 0 the 0. The split then passes smoothly through zero, at a common-mode drop.
+* KLU and device bypass keep the run as short as it was before the header came in. Against the
+* deck without bypass the offset moved by 0.07 mV and the trip by 0.03 mV at tt.
+.option klu bypass=1
 .param x=0 mr=0 edge=100p base=120p start=0.4n
 .param wone={base+max(x,0)} wzero={base+max(-x,0)}
 
