@@ -229,8 +229,9 @@ def rows_figures(found):
         figures[f"pulse_c{code}_ns"] = (fall - rise) * 1e9
         decode.append(rise - clock)
         sae.append(records.need(found, f"sae_c{code}") - fall)
-    # With no word line at any code the search can only fail, and the access time is unknown.
-    if decode:
+    # With no word line at any code the search can only fail, and with SAE missing after a word
+    # line the access ends outside the cycle: either way the access time is unknown.
+    if decode and min(sae) > 0:
         figures["decode_ns"] = mean(decode) * 1e9
         figures["sae_ns"] = mean(sae) * 1e9
     return figures
@@ -380,8 +381,8 @@ def main():
     print(f"model_split_mv = {model['split_mv']:.6g}")
     print(f"model_read_errors = {int(model['read_errors'])}")
     if not timed:
-        print("model: no code raised the far word line in the rows run, so the model has no access "
-              "time and the whole macro is not read")
+        print("model: in the rows run no code raised the far word line, or SAE did not rise within "
+              "the cycle, so the model has no access time and the whole macro is not read")
         return 0
     print(f"transistor_errors = {transistor_errors}")
     print(f"t_read_ns = {model['t_read_ns']:.6g}")

@@ -106,7 +106,7 @@ let half = v_supply/2
 
 * READS AT EDGES 0 AND 1
 * each bit's last crossing within 15 ns of the edge, and its level then, and the far column's
-* split at SAE's rise
+* split at SAE's rise (0 when SAE never rose, which also leaves Q wrong)
 foreach e 0 1
   let t_edge = 1e99
   let edge_count = $e + 1
@@ -121,14 +121,17 @@ foreach e 0 1
     meas tran level find v(q$b) at=$&t_stop
     echo "rec q_e{$e}_b{$b} $&level"
   end
-  let t_sae = 1e99
+  let t_sae = -1
+  let split = 0
   meas tran t_sae when v(xmacro.sae)=$&half rise=1 from=$&t_edge to=$&t_stop
   echo "rec t_sae_e{$e} $&t_sae"
-  let v_bl = 1e99
-  let v_blb = 1e99
-  meas tran v_bl find v(xmacro.xarray.xc15.bl) at=$&t_sae
-  meas tran v_blb find v(xmacro.xarray.xc15.blb) at=$&t_sae
-  let split = v_bl - v_blb
+  if t_sae > 0
+    let v_bl = 1e99
+    let v_blb = 1e99
+    meas tran v_bl find v(xmacro.xarray.xc15.bl) at=$&t_sae
+    meas tran v_blb find v(xmacro.xarray.xc15.blb) at=$&t_sae
+    let split = v_bl - v_blb
+  end
   echo "rec split_e{$e} $&split"
 end
 write model_read.raw v(clk) v(xmacro.wl1) v(xmacro.xarray.wl1_col15) v(xmacro.xarray.xc15.bl) v(xmacro.xarray.xc15.blb) v(xmacro.sae) v(q15)

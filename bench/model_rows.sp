@@ -77,7 +77,7 @@ foreach code 0 1 2 3 4 5 6 7
   let t_clk = 1e99
   meas tran t_clk when v(clk)=$&half rise=1 from=$&t_from to=$&t_stop
   echo rec clk_c{$code} $&t_clk
-  let t_sae = 1e99
+  let t_sae = -1
   meas tran t_sae when v(sae)=$&half rise=1 from=$&t_from to=$&t_stop
   echo rec sae_c{$code} $&t_sae
   let t_rise = -1

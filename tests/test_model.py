@@ -101,6 +101,14 @@ class RowsFigures(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.rows_figures(found)
 
+    def test_sae_outside_the_cycle_leaves_no_timing(self):
+        found = rows_records()
+        found["sae_c3"] = -1
+        figures = model.rows_figures(found)
+        self.assertAlmostEqual(figures["pulse_c3_ns"], 0.4, places=9)
+        self.assertNotIn("decode_ns", figures)
+        self.assertNotIn("sae_ns", figures)
+
     def test_no_pulse_at_all_leaves_no_timing(self):
         figures = model.rows_figures(rows_records(widths=(0,) * 8))
         self.assertEqual([figures[f"pulse_c{code}_ns"] for code in range(8)], [0.0] * 8)
