@@ -17,7 +17,7 @@ import records  # noqa: E402
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 BUFFERS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8",
-           "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__inv_1"]
+           "sky130_fd_sc_hd__inv_1"]
 SUPPLY_FLOOR = 0.9  # least VDDP over VDD in the column run
 VERILATOR_FLAGS = ["--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ns/1ps", "-j", "1"]
 SPICEINIT = """set num_threads=1

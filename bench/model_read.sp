@@ -13,9 +13,10 @@ ardpairsram model: a normal-mode read of the whole macro at the model's searched
 
 * STARTING STATE
 * The operating point starts with the header on and VDDP up, and every latch of the macro held:
-* the header's, the control's flip-flops (slaves at Q = 0 but for TRIM) and, below, the output
-* latches. The cells are set by the checker pattern. With the flip-flops left free, the operating
-* point at sf_cold was still in gmin stepping after six minutes, against about four with them held.
+* the header's, the control's flip-flops (slaves at Q = 0) and, below, the output latches. The
+* cells are set by the checker pattern. The operating point at sf_cold takes about four minutes of
+* gmin stepping this way. With the flip-flops left free it was still stepping after six, and with
+* the trim flip-flops held at code 1 after seven.
 .ic v(xmacro.vddp)={vdd} v(xmacro.xheader.fs)={vdd} v(xmacro.xheader.fm)=0
 .ic v(xmacro.xheader.on)={vdd} v(xmacro.xheader.off)=0 v(xmacro.xheader.x)={vdd}
 .ic v(xmacro.xcontrol.xa0f.s)={vdd} v(xmacro.xcontrol.xa1f.s)={vdd} v(xmacro.xcontrol.xa2f.s)={vdd} v(xmacro.xcontrol.xa3f.s)={vdd}
@@ -23,10 +24,8 @@ ardpairsram model: a normal-mode read of the whole macro at the model's searched
 .ic v(xmacro.xcontrol.xd4f.s)={vdd} v(xmacro.xcontrol.xd5f.s)={vdd} v(xmacro.xcontrol.xd6f.s)={vdd} v(xmacro.xcontrol.xd7f.s)={vdd}
 .ic v(xmacro.xcontrol.xd8f.s)={vdd} v(xmacro.xcontrol.xd9f.s)={vdd} v(xmacro.xcontrol.xd10f.s)={vdd} v(xmacro.xcontrol.xd11f.s)={vdd}
 .ic v(xmacro.xcontrol.xd12f.s)={vdd} v(xmacro.xcontrol.xd13f.s)={vdd} v(xmacro.xcontrol.xd14f.s)={vdd} v(xmacro.xcontrol.xd15f.s)={vdd}
-.ic v(xmacro.xcontrol.xwef.s)={vdd} v(xmacro.xcontrol.xmrf.s)={vdd} v(xmacro.xcontrol.xact.s)={vdd}
-* The trim flip-flops already hold the code, as in a run of reads at one code.
-.ic v(xmacro.xcontrol.xt0f.s)={vdd*(1-code0)} v(xmacro.xcontrol.xt1f.s)={vdd*(1-code1)}
-.ic v(xmacro.xcontrol.xt2f.s)={vdd*(1-code2)}
+.ic v(xmacro.xcontrol.xwef.s)={vdd} v(xmacro.xcontrol.xmrf.s)={vdd} v(xmacro.xcontrol.xt0f.s)={vdd} v(xmacro.xcontrol.xt1f.s)={vdd}
+.ic v(xmacro.xcontrol.xt2f.s)={vdd} v(xmacro.xcontrol.xact.s)={vdd}
 
 * OUTPUT LATCHES
 * Q starts at 0xAAAA, row 1's word.
