@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -16,7 +17,8 @@ import records  # noqa: E402
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 BUFFERS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8",
-           "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__inv_1"]
+           "sky130_fd_sc_hd__inv_1"]
+SUPPLY_FLOOR = 0.9  # least VDDP over VDD in the column run
 VERILATOR_FLAGS = ["--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ns/1ps", "-j", "1"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -70,9 +72,11 @@ def compose(body_path, folder, name, extra=""):
 def simulate(deck, folder, name):
     log = os.path.join(folder, f"{name}.log")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    start = time.monotonic()
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
+    print(f"model: the {name} run took {time.monotonic() - start:.0f} s", file=sys.stderr)
     with open(log, errors="replace") as handle:
         text = handle.read()
     # A failed measure is left at MISSING and caught by the records that use it.
@@ -80,6 +84,9 @@ def simulate(deck, folder, name):
               if re.match(r"\s*(error|fatal)\b", line, re.I) and "measure" not in line]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed on {name} (exit {status}): {' / '.join(errors[:3])}")
+    # The header and the cells start from initial conditions, which hold only in a true operating point.
+    if "Transient op finished" in text:
+        raise BenchError(f"the {name} run found its operating point only by the transient fallback")
     return records.parse(text.splitlines())
 
 
@@ -180,6 +187,10 @@ def column_figures(found):
     """Slopes (mV/ns), onset, resolve law and output delay (ns) from the column deck."""
     figures = {}
     for mode, name in enumerate(("normal", "fast", "dependable")):
+        supply = records.need(found, f"m{mode}_vddp")
+        if supply < SUPPLY_FLOOR:
+            raise BenchError(f"{name} mode: VDDP fell to {supply:.3g} of VDD, so the header is not on")
+
         def pick(read, what):
             return records.need(found, f"m{mode}_r{read}_{what}")
         short_split = mean(pick(read, "split") for read in (0, 1))
@@ -198,7 +209,8 @@ def column_figures(found):
             figures["split_ref_mv"] = long_split * 1e3
             figures["resolve_ns"] = long_resolve * 1e9
             figures["resolve_tau_ns"] = (short_resolve - long_resolve) / math.log(long_split / short_split) * 1e9
-            figures["output_ns"] = mean(pick(read, "output") for read in (1, 2, 3)) * 1e9
+            # Q's slower edge, since the access ends with the word's last bit
+            figures["output_ns"] = max(pick(read, "output") for read in (1, 2, 3)) * 1e9
     return figures
 
 
@@ -217,8 +229,9 @@ def rows_figures(found):
         figures[f"pulse_c{code}_ns"] = (fall - rise) * 1e9
         decode.append(rise - clock)
         sae.append(records.need(found, f"sae_c{code}") - fall)
-    # With no word line at any code the search can only fail, and the access time is unknown.
-    if decode:
+    # With no word line at any code the search can only fail, and with SAE missing after a word
+    # line the access ends outside the cycle: either way the access time is unknown.
+    if decode and min(sae) > 0:
         figures["decode_ns"] = mean(decode) * 1e9
         figures["sae_ns"] = mean(sae) * 1e9
     return figures
@@ -277,12 +290,13 @@ def run_model(block, folder):
 
 
 # TRANSISTOR READ
+READS = ((0, 0x5555), (1, 0xAAAA))  # CLK edge of each measured read and the word it returns
 
 def transistor_read(found):
-    """Worst clock-to-Q of the reads at edges 2 and 3, and wrong bits (row 0 holds 0x5555)."""
+    """Worst clock-to-Q of the two measured reads, and wrong bits."""
     worst, errors = 0.0, 0
     half = records.need(found, "v_supply") / 2
-    for edge, word in ((2, 0x5555), (3, 0xAAAA)):
+    for edge, word in READS:
         clock = records.need(found, f"t_edge{edge}")
         for bit in range(16):
             crossing = records.need(found, f"t_q_e{edge}_b{bit}")
@@ -294,6 +308,22 @@ def transistor_read(found):
                 continue
             worst = max(worst, crossing - clock)
     return worst * 1e9, errors
+
+
+def transistor_splits(found, column=15):
+    """The column's split at SAE in each read (mV), positive when it favours the stored bit."""
+    splits = []
+    for edge, word in READS:
+        sign = 1.0 if word >> column & 1 else -1.0
+        splits.append(sign * records.need(found, f"split_e{edge}") * 1e3)
+    return splits
+
+
+def split_error_pct(model_mv, transistor_mv):
+    """Worst relative error of the model's split against each transistor read's."""
+    if not transistor_mv or min(transistor_mv) <= 0.0:
+        raise BenchError(f"the transistor splits {transistor_mv} mV do not favour the stored bits")
+    return max(abs(model_mv - split) / split * 100 for split in transistor_mv)
 
 
 # RUN
@@ -318,7 +348,7 @@ def main():
 
         # block runs
         block = {}
-        deck = compose(os.path.join(HERE, "model_column.sp"), folder, "column")
+        deck = compose(os.path.join(HERE, "model_column.sp"), folder, "column", f".include {loads}")
         block.update(column_figures(simulate(deck, folder, "column")))
         deck = compose(os.path.join(HERE, "margin.sp"), folder, "margin")
         block.update(margin_post.compute(simulate(deck, folder, "margin")))
@@ -334,7 +364,11 @@ def main():
         if timed:
             deck = compose(os.path.join(HERE, "model_read.sp"), folder, "read",
                            f".param code0={code & 1} code1={code >> 1 & 1} code2={code >> 2 & 1}")
-            transistor_ns, transistor_errors = transistor_read(simulate(deck, folder, "read"))
+            read = simulate(deck, folder, "read")
+            transistor_ns, transistor_errors = transistor_read(read)
+            if not transistor_errors:
+                split_error = split_error_pct(model["split_mv"], transistor_splits(read))
+                transistor_mv = min(transistor_splits(read))
     except (BenchError, records.RecordError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -347,8 +381,8 @@ def main():
     print(f"model_split_mv = {model['split_mv']:.6g}")
     print(f"model_read_errors = {int(model['read_errors'])}")
     if not timed:
-        print("model: no code raised the far word line in the rows run, so the model has no access "
-              "time and the whole macro is not read")
+        print("model: in the rows run no code raised the far word line, or SAE did not rise within "
+              "the cycle, so the model has no access time and the whole macro is not read")
         return 0
     print(f"transistor_errors = {transistor_errors}")
     print(f"t_read_ns = {model['t_read_ns']:.6g}")
@@ -357,6 +391,8 @@ def main():
         return 0
     print(f"transistor_t_read_ns = {transistor_ns:.6g}")
     print(f"error_pct = {abs(model['t_read_ns'] - transistor_ns) / transistor_ns * 100:.6g}")
+    print(f"transistor_split_mv = {transistor_mv:.6g}")
+    print(f"split_error_pct = {split_error:.6g}")
     return 0
 
 
