@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by reviewers who saw only the re
 plan and worked concrete cases through it. The first review found R1 to R9; the plan was fixed before
 any circuit was drawn. The second found S1 to S4 in the fixed plan. A review of the first circuit
 found R10 to R17, before the column was drawn. R18 to R20 were found while the read-path model
-was built, by runs of its bench. Each entry below is a case that
+was built, by runs of its bench. A reading of the landed design and of its CI run on a second machine
+of the same kind found R28, R29 and R33. Each entry below is a case that
 held for the plan, with the fix that the design carries and the test or run that covers it.
 
 .. list-table::
@@ -201,7 +202,29 @@ held for the plan, with the fix that the design carries and the test or run that
        model's access by 19 ps at ss_cold: the search re-trims any slowing of the chain, and the
        legs do not set the unit's delay (R19).
      - low
-     - The model's planted fault is a slip in the decoder's LATE-line mux copy, which removes every
-       code's word-line pulse, so the search around the model fails.
-     - fault tests/faults/late_line_replica.patch on model_search.
+     - Superseded by R29. The first fault in its place, a slip in the decoder's LATE-line mux copy,
+       removed every code's word-line pulse, so the macro stopped working as well.
+     - fault tests/faults/sae_stage_long_pullup.patch on model_read_access (R29).
 
+   * - R28
+     - The model's CLK-to-SAE time is measured whole in its rows run, so its split reaches the access
+       only through the latch's logarithm: a slope 3.5 times low moves the searched code from 1 to 3,
+       and the transistor read at that code still agrees. The column and margin runs had an ideal
+       VDDP, the rows run a 10 ns cycle, SAE the load of one column, and the output delay was the
+       mean of Q's two edges.
+     - high
+     - A project row compares the model's split at SAE with BL - BLB of the far column at SAE in the
+       same whole-macro read at the model's code. The column and margin runs are behind the header,
+       the rows run at 20 ns, SAE comes through the control's own stages into the column and fifteen
+       copies of its extracted SAE load, and the output delay is the slower Q edge.
+     - model bench at every corner; row model_split_error.
+   * - R29
+     - The planted model fault removed every word line, so the model bench stopped before its read
+       and the macro's own rows failed with it. No fault showed a model figure following a working
+       circuit's change.
+     - medium
+     - The fault types the SAE stage's pull-up PMOS at L 1.5 um. In a macro-bench run at tt on a
+       patched copy all 24 reads were right, with a read access of 7.27 ns, and the model's access
+       followed it to 7.20 ns (7.25 ns from the transistors). At ss_cold the same slip loses every
+       other access, which the fault's notes say.
+     - fault tests/faults/sae_stage_long_pullup.patch on model_read_access.
