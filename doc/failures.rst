@@ -264,6 +264,24 @@ ss_cold, and bench/model.py was run on it by hand (schematic blocks, extracted c
 The read access itself (3.1 ns at ss_cold against 6 ns) moves little under any single slip of the
 chain, because the search re-trims it, and the paths after SAE are gates with small loads.
 
+That fault was replaced, because it stopped the macro as well as the model (design review R29). Each
+slip below was typed into a patched copy and run through the model bench by hand:
+
+4. A tenfold length on any device of the output bit adds at most 1.6 ns to Q at ss_cold, short of
+   6 ns. L 15 um on the Q driver, or 5 um on its 1.68 um fingers, is outside the kit's pfet_01v8
+   bins, and ngspice stops on its parameter check.
+5. The SAE stage's pull-up PMOS at L 1.5 um for 0.15 um (all nine stages are this cell): SAE comes
+   about 5 ns late at tt, after the word line is off, so the split is kept. A macro-bench run at tt
+   on the patched copy read all 24 words right, with a read access of 7.27 ns. The model bench gave
+   7.20 ns against 7.25 ns from the transistors, so model_read_access fails and the model follows
+   the change. At ss_cold SAE is still high at the next edge and every other access is lost. This
+   is the planted fault.
+
+Under that fault at ss_cold the rows run's 12 ns window missed SAE and the bench stopped with an
+error, and a stopped bench leaves the row with no value, so the fault would not have been caught.
+The window now reaches the next edge, and a missing SAE leaves the model untimed, which fails the
+model's rows on a missing figure.
+
 CI past its limit on a slower machine
 -------------------------------------
 
@@ -283,3 +301,31 @@ simulated time logged against the wall clock):
   point). Loading the devices took 203 s of the 285 s of transient time, and factoring 39 s.
 - The extracted column costs 18% against its schematics: 322 s against 273 s for the same 300 ns
   side by side, with 148906 matrix entries against 101844.
+
+Model split above the transistors
+---------------------------------
+
+The new split row (the model's split at SAE against BL - BLB of the far column in the whole-macro
+read, design review R28) read 11.5% at tt and 10.9% at sf_cold with the block runs as they were,
+the model high (393 against 352 mV at tt). With the column and margin runs behind the header, SAE
+through the control's stages into sixteen columns' load, the rows run at 20 ns and a read that
+starts awake, it reads 7.6 to 9.7% at the five corners (`signoff sim ... model`, one run a corner).
+The model is still high at every corner, and the cause of the rest is not isolated.
+
+The awake read also depends on the control's flip-flops at the start: left free, the read at tt
+gave 2.259 ns, and held at Q = 0 it gave 2.237 ns against 2.234 ns from the old wake-up deck. The
+deck holds them at 0.
+
+Model runs behind the header
+----------------------------
+
+The header's 80 devices took the margin run at tt from 13.5 s to 18.9 s. Starting the read 0.8 ns
+earlier brought it to 16.1 s, KLU to 15.1 s and device bypass to 13.6 s. Bypass moved the offset by
+0.07 mV (76.20 to 76.27 mV at tt, trip 2.87 to 2.90 mV).
+
+The awake whole-macro read takes 84 to 101 s at four corners against 173 to 250 s for the wake-up
+deck it replaced. At sf_cold its operating point needs about 250 s of dynamic gmin stepping, against
+88 s for the old start with VDDP down, so the model bench takes 6.5 minutes there. gshunt 1e-12 gave
+232 s, and itl1 500 and source stepping alone were slower. Two sets of extra initial conditions
+(mid-rail stack nodes, then every bitline and sense output) were stopped after 1.5 and 2.5 minutes
+without a result, so they are not proven either way.
