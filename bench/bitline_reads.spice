@@ -73,10 +73,17 @@ xload_sob15 sob15 0 0 vdd vdd load_sob15 sky130_fd_sc_hd__inv_1
 * Row 0 and pair 4 hold 0 (BL falls), every other cell holds 1.
 .include bench/state_bitline.spice
 
+* SOLVER AND STEP
+* KLU gave the same figures as ngspice's default solver at tt in 126 s instead of 229 s. The
+* operating point goes straight to gmin stepping (noopiter), as direct Newton fails at sf_cold.
+* The step is capped at 4 ps: against 2 ps the word-line edge reads 0.28 ps longer at tt and
+* 0.25 ps at sf_cold, the ratio moves by 1e-4 at most, and the transient takes half the time.
+.option klu noopiter
+
 .control
 set num_threads=1
 save v(vdd) v(wlen) v(xarray.wl0_col15) v(xarray.wl8_col15) v(xarray.wl9_col15) v(xarray.xc15.bl) v(xarray.xc15.blb)
-tran 2p 6n
+tran 2p 6n 0 4p
 
 let supply = v(vdd)[0]
 let normal = v(xarray.wl0_col15) / supply
