@@ -2,8 +2,9 @@ ardpairsram chain: frozen bitline split at each trim code, far column
 
 * Device bypass and reltol 2e-3 as in the other macro-level decks, with trtol=1: in runs of an
 * earlier chain at tt, reltol 2e-3 with the default trtol put WLOFF at code 0 68 ps late against
-* reltol 1e-4, and trtol=1 brought it within 3 ps.
-.option klu reltol=2e-3 bypass=1 trtol=1
+* reltol 1e-4, and trtol=1 brought it within 3 ps. Direct Newton fails on the operating point
+* here, so it starts with gmin stepping (noopiter).
+.option klu reltol=2e-3 bypass=1 trtol=1 noopiter
 .include spice/array.spice
 
 * SUPPLIES
