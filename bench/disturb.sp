@@ -42,9 +42,15 @@ xloadsob sob 0 0 vddp vddp sob_load sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(xcol.xp0_q0) v(xcol.xp0_qb0) v(xcol.xp0_q1) v(xcol.xp0_qb1) v(xcol.xp1_q0) v(xcol.xp1_qb0) v(xcol.xp1_q1) v(xcol.xp1_qb1) v(xcol.xp2_q0) v(xcol.xp2_qb0) v(xcol.xp2_q1) v(xcol.xp2_qb1) v(xcol.xp3_q0) v(xcol.xp3_qb0) v(xcol.xp3_q1) v(xcol.xp3_qb1) v(xcol.xp4_q0) v(xcol.xp4_qb0) v(xcol.xp4_q1) v(xcol.xp4_qb1) v(xcol.xp5_q0) v(xcol.xp5_qb0) v(xcol.xp5_q1) v(xcol.xp5_qb1) v(xcol.xp6_q0) v(xcol.xp6_qb0) v(xcol.xp6_q1) v(xcol.xp6_qb1) v(xcol.xp7_q0) v(xcol.xp7_qb0) v(xcol.xp7_q1) v(xcol.xp7_qb1)
 
+* STEP
+* The step is capped at 50 ps, with trtol=1 so that the error check sets it on the edges. Against
+* a 5 ps cap at tt, 125 C, 1.62 V, sample 1 moved from 0.59487 to 0.59477 (each peak by 0.03 mV at
+* most) and the worst of 40 from 0.630076 to 0.630081, and a run took 5 s instead of 16 s.
+.option trtol=1
+
 .control
 set num_threads=1
-tran 5p 26n
+tran 5p 26n 0 50p
 let supply = v(vdd)[0]
 echo "rec vdd $&supply"
 
