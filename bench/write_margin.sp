@@ -64,9 +64,15 @@ xloadsob sob 0 0 vddp vddp sob_load sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(wl0) v(wl3) v(wl8) v(wl9) v(wl12) v(wl13) v(xcol.xp0_q0) v(xcol.xp0_qb0) v(xcol.xp0_q1) v(xcol.xp0_qb1) v(xcol.xp1_q0) v(xcol.xp1_qb0) v(xcol.xp1_q1) v(xcol.xp1_qb1) v(xcol.xp2_q0) v(xcol.xp2_qb0) v(xcol.xp2_q1) v(xcol.xp2_qb1) v(xcol.xp3_q0) v(xcol.xp3_qb0) v(xcol.xp3_q1) v(xcol.xp3_qb1) v(xcol.xp4_q0) v(xcol.xp4_qb0) v(xcol.xp4_q1) v(xcol.xp4_qb1) v(xcol.xp5_q0) v(xcol.xp5_qb0) v(xcol.xp5_q1) v(xcol.xp5_qb1) v(xcol.xp6_q0) v(xcol.xp6_qb0) v(xcol.xp6_q1) v(xcol.xp6_qb1) v(xcol.xp7_q0) v(xcol.xp7_qb0) v(xcol.xp7_q1) v(xcol.xp7_qb1)
 
+* STEP
+* The step is capped at 100 ps, with trtol=1 so that the error check sets it on the edges. Against
+* a 10 ps cap at sf_cold (sample 1) no cell changed its final state, the shortest word-line pulse
+* moved from 3.8947 to 3.8920 ns, and the run took 11 s instead of 22 s.
+.option trtol=1
+
 .control
 set num_threads=1
-tran 10p 40n
+tran 10p 40n 0 100p
 let supply = v(vdd)[0]
 let half = supply / 2
 echo "rec vdd $&supply"
