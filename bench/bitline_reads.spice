@@ -76,8 +76,10 @@ xload_sob15 sob15 0 0 vdd vdd load_sob15 sky130_fd_sc_hd__inv_1
 * SOLVER AND STEP
 * KLU gave the same figures as ngspice's default solver at tt in 126 s instead of 229 s. The
 * operating point goes straight to gmin stepping (noopiter), as direct Newton fails at sf_cold.
-* The step is capped at 4 ps: against 2 ps the word-line edge reads 0.28 ps longer at tt and
-* 0.25 ps at sf_cold, the ratio moves by 1e-4 at most, and the transient takes half the time.
+* The step is capped at 4 ps. Against 2 ps the word-line edge reads 0.08 to 0.47 ps longer over
+* the five corners of this bench and the column's (0.08 and 0.24 ps at ss_cold, where it is
+* nearest its limit), the ratio moves by 3e-4 at most and the skew by 0.01 ps, and the transient
+* takes half the time.
 .option klu noopiter
 
 .control

@@ -47,8 +47,8 @@ def main():
             handle.write(initial_state(pattern))
     # The array alone, as the block benches place it, with only the high node of each cell set.
     # In every iteration of a transient's operating point ngspice clears each .ic node's row
-    # against every node of the matrix: the chain bench's took 36 s at tt with both nodes set
-    # and 19 s with one.
+    # against every node of the matrix. With noopiter the chain bench's operating point took 36 s
+    # at tt with both nodes set and 19 s with one.
     with open(os.path.join(HERE, "state_bitline.spice"), "w") as handle:
         handle.write(initial_state("bitline", top="", both=False))
 
