@@ -4,7 +4,8 @@ Each ngspice run of a bench has a folder holding run.sp, written when the run st
 last written when it ends. The difference is the run's wall-clock time; a run is one ngspice
 thread on a core of its own, so it is its CPU time as well. A command bench's folder holds
 command.log.cmd and command.log instead, and its tools run one after another on one thread.
-Prints one Markdown row per bench: runs, total minutes and the longest run.
+Prints one Markdown row per bench: runs, total minutes and the longest run, then the same
+over all runs.
 """
 
 import os
@@ -46,6 +47,9 @@ def table(found):
         longest, where = max(times)
         total = sum(seconds for seconds, _ in times)
         rows.append(f"| {bench} | {len(times)} | {total / 60:.1f} | {longest / 60:.1f} | {where} |")
+    longest, bench, where = max((seconds, bench, where) for bench, where, seconds in found)
+    total = sum(seconds for _, _, seconds in found)
+    rows.append(f"| all | {len(found)} | {total / 60:.1f} | {longest / 60:.1f} | {bench} {where} |")
     return rows
 
 

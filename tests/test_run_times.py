@@ -26,6 +26,7 @@ class RunTimesTest(unittest.TestCase):
             rows = run_times.table(run_times.runs(top))
         self.assertEqual(rows[2], "| macro | 2 | 52.0 | 30.0 | ss_cold |")
         self.assertEqual(rows[3], "| margin | 1 | 1.0 | 1.0 | tt |")
+        self.assertEqual(rows[4], "| all | 3 | 53.0 | 30.0 | macro ss_cold |")
 
     def test_longest_in_either_order(self):
         for first, second in ((600, 120), (120, 600)):
