@@ -76,6 +76,11 @@ cq15 q15 0 20f
 * Row 0 and pair 4 hold 0 (BL falls), every other cell holds 1.
 .include bench/state_bitline.spice
 
+* CONTROL STATE
+* The control's flip-flops start cleared. Left free, they settle near mid-rail at sf_cold, PREB
+* and WLEN with them, and the code-0 read at edge 1 inherits what is left of that.
+.ic v(aq0)=0 v(aq1)=0 v(aq2)=0 v(aq3)=0 v(trimq0)=0 v(trimq1)=0 v(trimq2)=0 v(weq)=0 v(xcontrol.mrq)=0
+
 .control
 set num_threads=1
 save v(clk) v(sae) v(xarray.wl0_col15) v(xarray.xc15.bl) v(xarray.xc15.blb)

@@ -329,3 +329,35 @@ deck it replaced. At sf_cold its operating point needs about 250 s of dynamic gm
 232 s, and itl1 500 and source stepping alone were slower. Two sets of extra initial conditions
 (mid-rail stack nodes, then every bitline and sense output) were stopped after 1.5 and 2.5 minutes
 without a result, so they are not proven either way.
+
+Operating points of the array benches
+-------------------------------------
+
+At sf_cold the chain bench spent 7.3 of its 10.0 minutes on the operating point, and the bitline
+bench 3.0 of 5.6. Each operating-point iteration clears the matrix row of every .ic node, about
+0.3 s an iteration against 8 ms in the transient, and direct Newton fails there, so gmin stepping
+ran about 1300 iterations. The bitline and column-read decks also ran on ngspice's default solver.
+
+- The array benches set only the high node of each cell and start with gmin stepping (noopiter).
+  KLU in the bitline and column-read decks gave every record the same at tt in 126 s instead of
+  229 s.
+- In the chain bench the control's flip-flops settled near 0.80 V at sf_cold, with PREB at 0.76 V
+  and WLEN at 0.65 V, and the code-0 read at edge 1 inherited what was left of that. They now start
+  cleared by .ic: the run at sf_cold took 3.5 minutes instead of 10.0, and trim_code0 there reads
+  229.1 mV instead of 215.4 mV (SAE at code 0 rises 8.4 ps later from the clean start). The row
+  was unmet before and stays on the pending list. At tt the figures moved by under 3.2 mV.
+
+Step limits of the short benches
+--------------------------------
+
+The bitline decks' 2 ps limit held a run to 3000 points over sixteen extracted columns. At tt a
+10 ps limit moved the word-line edge from 29.74 to 32.57 ps, and device bypass moved the ratio by
+0.001 for 11% less time, so both were dropped. A 4 ps limit moves the edge by 0.08 to 0.47 ps
+(0.24 ps at ss_cold, nearest its 40 ps limit), the ratio by 3e-4 and the skew by 0.01 ps at most,
+over the five corners of both benches, and halves the transient.
+
+The disturb and write-margin decks held their steps at 5 and 10 ps (5200 and 4000 points). Limits
+of 50 and 100 ps with trtol=1 let the error check set the step on the edges. The disturb ratio of
+one sample moved from 0.59487 to 0.59477, the worst of 40 from 0.630076 to 0.630081, and no written
+cell changed state; a plain 20 ps limit moved the dependable peak by 0.15 mV and was dropped. The
+write pulse of a write-margin sample moved from 3.8947 to 3.8920 ns.
