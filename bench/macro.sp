@@ -1,10 +1,10 @@
 ardpairsram whole macro at 50 MHz with the trim search cosimulated
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer (bench/macro_sequencer.sv, with rtl/trim_search.sv
 * inside, built by `make cosim`) powers the macro down at edge 0, wakes it, runs the trim search from edge 2,
-* then, from the edge after the search is seen done, writes and reads the checker pattern in normal,
-* high-speed and dependable modes (schedule steps 0..47). Its outputs change 0.3 ns after each edge, as from
+* then, from the edge after the search's last access, writes and reads the checker pattern in normal,
+* high-speed and dependable modes (schedule steps 0..44). Its outputs change 0.3 ns after each edge, as from
 * host registers, and reach the pins through kit buffers. Normal-mode reads at the searched code,
-* margin-read off, are steps 5..8 and 13..16. The run stops one edge after the last read is sampled.
+* margin-read off, are steps 4..7 and 12..15. The run stops 1 ns after the last read is sampled.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -17,7 +17,8 @@ ardpairsram whole macro at 50 MHz with the trim search cosimulated
 
 * HOST AND SEQUENCER
 .include bench/host.spice
-.model sequencer d_cosim(simulation="$ROOT/build/cosim/macro_cosim.so" delay=1p)
+* the host register's clock to output, less half of the 100 ps bridge ramp
+.model sequencer d_cosim(simulation="$ROOT/build/cosim/macro_cosim.so" delay=250p)
 
 .control
 set num_threads=1
@@ -28,7 +29,7 @@ save xmacro.xarray.xc0.bl xmacro.xarray.xc0.blb xmacro.xarray.xc1.bl xmacro.xarr
 save xmacro.xarray.xc4.bl xmacro.xarray.xc4.blb xmacro.xarray.xc5.bl xmacro.xarray.xc5.blb xmacro.xarray.xc6.bl xmacro.xarray.xc6.blb xmacro.xarray.xc7.bl xmacro.xarray.xc7.blb
 save xmacro.xarray.xc8.bl xmacro.xarray.xc8.blb xmacro.xarray.xc9.bl xmacro.xarray.xc9.blb xmacro.xarray.xc10.bl xmacro.xarray.xc10.blb xmacro.xarray.xc11.bl xmacro.xarray.xc11.blb
 save xmacro.xarray.xc12.bl xmacro.xarray.xc12.blb xmacro.xarray.xc13.bl xmacro.xarray.xc13.blb xmacro.xarray.xc14.bl xmacro.xarray.xc14.blb xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
-* The schedule ends by edge 71 even after a failed search.
+* The schedule ends by edge 69 even after a failed search.
 stop when v(finished) > 0.6
 tran 0.2n 1440n 0 1n
 
@@ -52,12 +53,12 @@ end
 * FIRST EDGE OF THE SCHEDULE
 let t_started = 1e99
 meas tran t_started when v(started)=$&half rise=1
-let first = floor((t_started - 10n) / 20n) + 1
+let first = floor((t_started - 10n) / 20n)
 echo "rec first_edge $&first"
 
 * NORMAL-MODE READS
 * CLK edge, each Q bit's first crossing after it, and both bitlines of every column at SAE's rise.
-foreach s 5 6 7 8 13 14 15 16
+foreach s 4 5 6 7 12 13 14 15
   let k = first + $s
   let rising = k + 1
   let t_edge = 1e99
@@ -83,9 +84,9 @@ foreach s 5 6 7 8 13 14 15 16
 end
 
 * BLOCK CHANGE
-* Step 17 is the first access of block 1 after block 0. Its row selects (both, in high-speed mode)
+* Step 16 is the first access of block 1 after block 0. Its row selects (both, in high-speed mode)
 * and its pair line at the far driver against the word line's start.
-let rising = first + 18
+let rising = first + 17
 let t_edge = 1e99
 meas tran t_edge when v(clk)=$&half rise=$&rising
 let t_stop = t_edge + 19n

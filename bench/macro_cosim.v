@@ -13,9 +13,6 @@ module macro_cosim #(
     output wire [30:0] pins       // {pd, ce, we, a, d, mr, trim, tie0, both0, tie1, both1}
 );
 
-    // Host register clock to output, less half of the 100 ps bridge ramp.
-    localparam real OUTPUT_DELAY = 0.25;
-
     wire        pd;
     wire        ce;
     wire        we;
@@ -57,7 +54,9 @@ module macro_cosim #(
         .good_reads(good_reads)
     );
 
-    assign #OUTPUT_DELAY status = {finished, started, done, fail, fuse_code, good_reads};
-    assign #OUTPUT_DELAY pins = {pd, ce, we, a, d, mr, trim, tie0, both0, tie1, both1};
+    // The host register's clock-to-output delay is the d_cosim model's delay in the decks. A delay
+    // here would end each clock edge's time step past the output's change, and ngspice would redo it.
+    assign status = {finished, started, done, fail, fuse_code, good_reads};
+    assign pins = {pd, ce, we, a, d, mr, trim, tie0, both0, tie1, both1};
 
 endmodule

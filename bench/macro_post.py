@@ -5,8 +5,8 @@ import records
 BITS = 16
 CHECKER = 0x5555
 # schedule step of each normal-mode read at the searched code, and its word
-NORMAL_READS = {5: CHECKER, 6: CHECKER ^ 0xFFFF, 7: CHECKER, 8: CHECKER ^ 0xFFFF,
-                13: CHECKER, 14: CHECKER ^ 0xFFFF, 15: CHECKER, 16: CHECKER ^ 0xFFFF}
+NORMAL_READS = {4: CHECKER ^ 0xFFFF, 5: CHECKER, 6: CHECKER ^ 0xFFFF, 7: CHECKER,
+                12: CHECKER ^ 0xFFFF, 13: CHECKER, 14: CHECKER ^ 0xFFFF, 15: CHECKER}
 
 
 def level(found, name, supply):

@@ -18,8 +18,8 @@ module macro_sequencer #(
     output logic        both0,
     output logic        tie1,
     output logic        both1,
-    output logic        started,     // the schedule runs; its step 0 is on the next edge
-    output logic        finished,    // one edge after the last read was sampled
+    output logic        started,     // rises at the edge of step 0
+    output logic        finished,    // 1 ns after the edge that sampled the last read
     output logic        done,
     output logic        fail,
     output logic [2:0]  fuse_code,
@@ -31,10 +31,11 @@ module macro_sequencer #(
     localparam int SEARCH_FIRST = 2;
     localparam int SEARCH_LAST = 23;   // the schedule starts here at the latest
     localparam int SUPPLY_STEPS = 8;  // each phase of the supply run: four writes and four reads
-    localparam int LAST_STEP = SUPPLY_RUN ? 2 * SUPPLY_STEPS - 1 : 47;
+    localparam int LAST_STEP = SUPPLY_RUN ? 2 * SUPPLY_STEPS - 1 : 44;
+    localparam real FINISH_DELAY = 1.0;
     localparam int NEVER = 1000;
 
-    typedef enum logic [1:0] {IDLE, WRITE, READ, PRIME} access_t;
+    typedef enum logic [1:0] {IDLE, WRITE, READ} access_t;
 
     typedef struct packed {
         access_t     access;
@@ -43,6 +44,7 @@ module macro_sequencer #(
     } step_t;
 
     // MACRO SCHEDULE
+    // The search leaves P on Q, so the first read of each group returns N.
     function automatic step_t macro_step(input int step);
         case (step)
             // block 0, normal
@@ -50,53 +52,50 @@ module macro_sequencer #(
             1: return '{WRITE, 4'd5, N};
             2: return '{WRITE, 4'd6, P};
             3: return '{WRITE, 4'd7, N};
-            4: return '{PRIME, 4'd5, N};
+            4: return '{READ, 4'd5, N};
             5: return '{READ, 4'd4, P};
-            6: return '{READ, 4'd5, N};
+            6: return '{READ, 4'd7, N};
             7: return '{READ, 4'd6, P};
-            8: return '{READ, 4'd7, N};
-            9: return '{WRITE, 4'd4, N};
-            10: return '{WRITE, 4'd5, P};
-            11: return '{WRITE, 4'd6, N};
-            12: return '{WRITE, 4'd7, P};
+            8: return '{WRITE, 4'd4, N};
+            9: return '{WRITE, 4'd5, P};
+            10: return '{WRITE, 4'd6, N};
+            11: return '{WRITE, 4'd7, P};
+            12: return '{READ, 4'd4, N};
             13: return '{READ, 4'd5, P};
-            14: return '{READ, 4'd4, N};
+            14: return '{READ, 4'd6, N};
             15: return '{READ, 4'd7, P};
-            16: return '{READ, 4'd6, N};
 
             // block 1, high-speed
-            17: return '{WRITE, 4'd8, P};
-            18: return '{WRITE, 4'd10, N};
-            19: return '{WRITE, 4'd12, P};
-            20: return '{WRITE, 4'd14, N};
+            16: return '{WRITE, 4'd8, P};
+            17: return '{WRITE, 4'd10, N};
+            18: return '{WRITE, 4'd12, P};
+            19: return '{WRITE, 4'd14, N};
+            20: return '{READ, 4'd10, N};
             21: return '{READ, 4'd8, P};
-            22: return '{READ, 4'd10, N};
+            22: return '{READ, 4'd14, N};
             23: return '{READ, 4'd12, P};
-            24: return '{READ, 4'd14, N};
-            25: return '{WRITE, 4'd8, N};
-            26: return '{WRITE, 4'd10, P};
-            27: return '{WRITE, 4'd12, N};
-            28: return '{WRITE, 4'd14, P};
+            24: return '{WRITE, 4'd8, N};
+            25: return '{WRITE, 4'd10, P};
+            26: return '{WRITE, 4'd12, N};
+            27: return '{WRITE, 4'd14, P};
+            28: return '{READ, 4'd8, N};
             29: return '{READ, 4'd10, P};
-            30: return '{READ, 4'd8, N};
+            30: return '{READ, 4'd12, N};
             31: return '{READ, 4'd14, P};
-            32: return '{READ, 4'd12, N};
 
-            // block 1, dependable reads of the high-speed data
-            34: return '{READ, 4'd8, N};
-            35: return '{READ, 4'd11, P};
-            36: return '{READ, 4'd12, N};
-            37: return '{READ, 4'd15, P};
-
-            // block 1, high-speed write, dependable read
-            39: return '{WRITE, 4'd8, P};
-            40: return '{WRITE, 4'd10, N};
-            41: return '{WRITE, 4'd12, P};
-            42: return '{WRITE, 4'd14, N};
-            44: return '{READ, 4'd11, N};
-            45: return '{READ, 4'd8, P};
-            46: return '{READ, 4'd15, N};
-            47: return '{READ, 4'd12, P};
+            // block 1, high-speed write, idle step 36, dependable reads of both rows of each pair
+            32: return '{WRITE, 4'd8, P};
+            33: return '{WRITE, 4'd10, N};
+            34: return '{WRITE, 4'd12, P};
+            35: return '{WRITE, 4'd14, N};
+            37: return '{READ, 4'd11, N};
+            38: return '{READ, 4'd8, P};
+            39: return '{READ, 4'd15, N};
+            40: return '{READ, 4'd12, P};
+            41: return '{READ, 4'd10, N};
+            42: return '{READ, 4'd9, P};
+            43: return '{READ, 4'd14, N};
+            44: return '{READ, 4'd13, P};
 
             default: return '{IDLE, 4'd0, 16'h0000};
         endcase
@@ -123,13 +122,7 @@ module macro_sequencer #(
 
     // Mode changes follow idle edges only.
     function automatic logic both1_after(input int step, input logic now);
-        if (SUPPLY_RUN)
-            return now;
-        case (step)
-            33, 43: return 1'b0;
-            38: return 1'b1;
-            default: return now;
-        endcase
+        return !SUPPLY_RUN && step == 36 ? 1'b0 : now;
     endfunction
 
     // STATE
@@ -137,11 +130,8 @@ module macro_sequencer #(
     int first_edge;  // the edge of step 0
     logic search_reset_n;
     logic settled;
-    logic own_ce;
-    logic own_we;
-    logic [3:0] own_a;
-    logic [15:0] own_d;
-    logic [2:0] own_trim;
+    logic [3:0] held_a;
+    logic [15:0] held_d;
 
     logic search_ce;
     logic search_we;
@@ -157,11 +147,8 @@ module macro_sequencer #(
         settled = 1'b0;
         started = 1'b0;
         finished = 1'b0;
-        own_ce = 1'b0;
-        own_we = 1'b0;
-        own_a = 4'd0;
-        own_d = 16'h0000;
-        own_trim = 3'd0;
+        held_a = 4'd0;
+        held_d = 16'h0000;
         pd = 1'b1;
         both1 = 1'b1;
         good_reads = 5'd0;
@@ -189,55 +176,57 @@ module macro_sequencer #(
     );
 
     // SEQUENCE
-    // The schedule starts on the edge after the search is seen done, or after SEARCH_LAST.
+    // Step 0 goes to the edge after the search's last access, or to SEARCH_LAST.
+    logic launching;
+    int step;          // the step presented to the next edge
+    step_t upcoming;
+
+    assign launching = !started && edge_index >= SEARCH_FIRST && (done || fail || edge_index == SEARCH_LAST);
+    assign step = started ? edge_index - first_edge : launching ? 0 : -1;
+    assign upcoming = schedule(step);
+
     always @(posedge clk) begin
-        logic starting;
-        int first;
-        step_t upcoming;
         step_t answered;  // the read whose Q this edge samples
 
-        starting = !started && edge_index >= SEARCH_FIRST && (done || fail || edge_index == SEARCH_LAST);
-        first = starting ? edge_index + 1 : first_edge;
-        upcoming = schedule(edge_index + 1 - first);
-        answered = schedule(edge_index - 1 - first);
+        answered = schedule(step - 1);
 
         edge_index <= edge_index + 1;
         pd <= 1'b0;
         search_reset_n <= edge_index >= 1;
 
-        if (starting) begin
+        if (launching) begin
             started <= 1'b1;
-            first_edge <= first;
+            first_edge <= edge_index;
             settled <= done && !fail && search_trim == fuse_code;
         end
 
-        own_ce <= upcoming.access != IDLE;
-        own_we <= upcoming.access == WRITE;
         if (upcoming.access != IDLE)
-            own_a <= upcoming.address;
+            held_a <= upcoming.address;
         if (upcoming.access == WRITE)
-            own_d <= upcoming.word;
-        own_trim <= SUPPLY_RUN && edge_index + 1 - first >= SUPPLY_STEPS ? 3'd7 : fuse_code;
+            held_d <= upcoming.word;
 
-        if (started)
-            both1 <= both1_after(edge_index - first, both1);
-        if (started && edge_index - first == LAST_STEP + 2)
-            finished <= 1'b1;
+        if (started || launching)
+            both1 <= both1_after(step, both1);
 
         // Reads count only after a settled search.
         if (settled && answered.access == READ && qh == ql && qh == answered.word)
             good_reads <= good_reads + 5'd1;
     end
 
+    // The run stops on finished, so it rises once good_reads has settled on the pins.
+    always @(posedge clk)
+        if (started && step == LAST_STEP + 1)
+            finished <= #FINISH_DELAY 1'b1;
+
     // OUTPUTS
     logic searching;
-    assign searching = edge_index >= SEARCH_FIRST && !started;
+    assign searching = edge_index >= SEARCH_FIRST && !started && !launching;
 
-    assign ce = searching ? search_ce : own_ce;
-    assign we = searching ? search_we : own_we;
-    assign a = searching ? search_a : own_a;
-    assign d = searching ? search_d : own_d;
+    assign ce = searching ? search_ce : upcoming.access != IDLE;
+    assign we = searching ? search_we : upcoming.access == WRITE;
+    assign a = searching ? search_a : upcoming.access != IDLE ? upcoming.address : held_a;
+    assign d = searching ? search_d : upcoming.access == WRITE ? upcoming.word : held_d;
     assign mr = searching ? search_mr : 1'b0;
-    assign trim = searching ? search_trim : own_trim;
+    assign trim = searching ? search_trim : SUPPLY_RUN && step >= SUPPLY_STEPS ? 3'd7 : fuse_code;
 
 endmodule

@@ -1,6 +1,6 @@
 ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer, built for the supply run, runs the trim search
-* from edge 2, then from the edge after the search is seen done alternates a write of row r and its read
+* from edge 2, then from the edge after the search's last access alternates a write of row r and its read
 * (r = 0..3) at the searched code, schedule steps 0..7, and the same with the inverse words at code 7,
 * steps 8..15. Four of each keep the run under 20 minutes at the typical corner. The macro has a
 * supply of its own, so the host's buffers stay out of the figure.
@@ -14,12 +14,14 @@ ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 
 * HOST AND SEQUENCER
 .include bench/host.spice
-.model sequencer d_cosim(simulation="$ROOT/build/cosim/supply/macro_cosim.so" delay=1p)
+* the host register's clock to output, less half of the 100 ps bridge ramp
+.model sequencer d_cosim(simulation="$ROOT/build/cosim/supply/macro_cosim.so" delay=250p)
 
 .control
 set num_threads=1
 save vmacro#branch vdd clk finished started done fail fuse2 fuse1 fuse0
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+
 
 * The schedule ends by edge 40 even after a failed search.
 stop when v(finished) > 0.6
@@ -43,7 +45,7 @@ end
 * FIRST EDGE OF THE SCHEDULE
 let t_started = 1e99
 meas tran t_started when v(started)=$&half rise=1
-let first = floor((t_started - 10n) / 20n) + 1
+let first = floor((t_started - 10n) / 20n)
 echo "rec first_edge $&first"
 
 * SUPPLY, EACH PHASE

@@ -51,8 +51,8 @@ class MacroTest(unittest.TestCase):
         self.assertAlmostEqual(late["select_margin_ps"], -100.0, places=3)
 
     def test_worst_read_in_either_order(self):
-        one = macro_post.compute(records.parse(log(delays={(5, 0): 3.1e-9, (16, 15): 2.4e-9})))
-        other = macro_post.compute(records.parse(log(delays={(5, 0): 2.4e-9, (16, 15): 3.1e-9})))
+        one = macro_post.compute(records.parse(log(delays={(5, 0): 3.1e-9, (15, 15): 2.4e-9})))
+        other = macro_post.compute(records.parse(log(delays={(5, 0): 2.4e-9, (15, 15): 3.1e-9})))
         self.assertAlmostEqual(one["t_read_ns"], 3.1, places=6)
         self.assertAlmostEqual(other["t_read_ns"], 3.1, places=6)
 

@@ -5,13 +5,13 @@ macro_cosim in d_cosim, bridges only
 vclk clk 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 
 * READ DATA
-* Q holds the word sampled at edge e = floor(time / 20 ns). The search
-* sees P at odd edges, so code 0 passes and the schedule starts at edge 8.
-* From edge 7 on P is at even edges, so every counted read is right except
-* the one sampled at edge 32, whose bit 5 sits at mid-rail.
-bpattern even 0 v = {vdd} * (((floor(time/20n) - 2*floor(time/40n)) > 0.5) != (time > 140n))
+* Q holds the word sampled at edge e = floor(time / 20 ns), P at odd edges.
+* Code 0 passes, so the schedule starts at edge 7 and reads P at odd edges
+* up to its idle edge 43, and at even edges after it. Every counted read is
+* right except the one sampled at edge 30, whose bit 5 sits at mid-rail.
+bpattern even 0 v = {vdd} * (((floor(time/20n) - 2*floor(time/40n)) > 0.5) != (time > 880n))
 bcomplement odd 0 v = {vdd} - v(even)
-bmiddle odd5 0 v = ((time > 640n) && (time < 660n)) ? {0.5*vdd} : v(odd)
+bmiddle odd5 0 v = ((time > 600n) && (time < 620n)) ? {0.5*vdd} : v(odd)
 vq0 q0 even 0
 vq1 q1 odd 0
 vq2 q2 even 0
@@ -47,7 +47,7 @@ adrive [dpd dce dtrim0 dboth1 dfinished dstarted ddone dfail dfuse2 dfuse1 dfuse
 .model clock_bridge adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1p fall_delay=1p)
 .model high_bridge adc_bridge(in_low={0.7*vdd-1m} in_high={0.7*vdd+1m} rise_delay=1p fall_delay=1p)
 .model low_bridge adc_bridge(in_low={0.3*vdd-1m} in_high={0.3*vdd+1m} rise_delay=1p fall_delay=1p)
-.model sequencer d_cosim(simulation="build/cosim/macro_cosim.so" delay=1p)
+.model sequencer d_cosim(simulation="build/cosim/macro_cosim.so" delay=250p)
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
 .tran 5p 1.2u
@@ -64,10 +64,9 @@ meas tran t_edge1 when v(clk)=half rise=2
 meas tran t_edge5 when v(clk)=half rise=6
 meas tran t_edge6 when v(clk)=half rise=7
 meas tran t_edge7 when v(clk)=half rise=8
-meas tran t_edge14 when v(clk)=half rise=15
-meas tran t_edge41 when v(clk)=half rise=42
-meas tran t_edge46 when v(clk)=half rise=47
-meas tran t_edge57 when v(clk)=half rise=58
+meas tran t_edge12 when v(clk)=half rise=13
+meas tran t_edge43 when v(clk)=half rise=44
+meas tran t_edge52 when v(clk)=half rise=53
 meas tran t_pd when v(hpd)=half fall=1
 meas tran t_ce when v(hce)=half rise=1
 meas tran t_trim when v(htrim0)=half rise=1
@@ -76,16 +75,14 @@ meas tran t_started when v(started)=half rise=1
 meas tran t_finished when v(finished)=half rise=1
 meas tran t_good when v(good0)=half rise=1
 meas tran t_both1_fall when v(hboth1)=half fall=1
-meas tran t_both1_rise when v(hboth1)=half rise=2
 let t_pd_ns = (t_pd - t_edge0) * 1e9
 let t_ce_ns = (t_ce - t_edge1) * 1e9
 let t_trim_ns = (t_trim - t_edge5) * 1e9
 let t_done_ns = (t_done - t_edge6) * 1e9
 let t_started_ns = (t_started - t_edge7) * 1e9
-let t_finished_ns = (t_finished - t_edge57) * 1e9
-let t_good_ns = (t_good - t_edge14) * 1e9
-let t_both1_fall_ns = (t_both1_fall - t_edge41) * 1e9
-let t_both1_rise_ns = (t_both1_rise - t_edge46) * 1e9
+let t_finished_ns = (t_finished - t_edge52) * 1e9
+let t_good_ns = (t_good - t_edge12) * 1e9
+let t_both1_fall_ns = (t_both1_fall - t_edge43) * 1e9
 echo "t_pd_ns = $&t_pd_ns"
 echo "t_ce_ns = $&t_ce_ns"
 echo "t_trim_ns = $&t_trim_ns"
@@ -94,7 +91,6 @@ echo "t_started_ns = $&t_started_ns"
 echo "t_finished_ns = $&t_finished_ns"
 echo "t_good_ns = $&t_good_ns"
 echo "t_both1_fall_ns = $&t_both1_fall_ns"
-echo "t_both1_rise_ns = $&t_both1_rise_ns"
 
 * STATUS AT THE END
 let last = length(clk) - 1
@@ -107,17 +103,16 @@ echo "fuse_code = $&fuse_code"
 echo "done = $&done_flag"
 echo "fail = $&fail_flag"
 
-let delays = vector(9)
+* finished rises 1 ns after the others, once good_reads has settled
+let delays = vector(7)
 let delays[0] = t_pd_ns
 let delays[1] = t_ce_ns
 let delays[2] = t_trim_ns
 let delays[3] = t_done_ns
 let delays[4] = t_good_ns
 let delays[5] = t_both1_fall_ns
-let delays[6] = t_both1_rise_ns
-let delays[7] = t_started_ns
-let delays[8] = t_finished_ns
-let timed = (minimum(delays) gt 0.29) & (maximum(delays) lt 0.31)
+let delays[6] = t_started_ns
+let timed = (minimum(delays) gt 0.29) & (maximum(delays) lt 0.31) & (t_finished_ns gt 1.29) & (t_finished_ns lt 1.31)
 let counted = (good_reads eq 23) & (fuse_code eq 1) & (done_flag eq 1) & (fail_flag eq 0)
 let cosim_check = timed & counted
 echo "cosim_check = $&cosim_check"

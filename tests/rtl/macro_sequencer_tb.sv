@@ -10,18 +10,18 @@ module macro_sequencer_tb;
     localparam int SUPPLY_STEPS = 8;
 
     // CASES
-    // The schedule's step 0 is on edge 8 + 2 * THRESHOLD once the search is done, and on
-    // edge 22 once it has failed. The last case is the supply run.
+    // The schedule's step 0 is on edge 7 + 2 * THRESHOLD once the search is done, and on
+    // edge 21 once it has failed. The last case is the supply run.
     localparam int THRESHOLDS [CASES] = '{2, 0, 6, 2, 2, 2, 2, 7, NONE, 2, 2, 2};
     localparam fault_t FAULTS [CASES] = '{
         NO_FAULT, NO_FAULT, NO_FAULT, WRONG_BIT, WRONG_BIT, WRONG_BIT, INVALID_BIT,
         NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN, NO_FAULT
     };
-    localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 35, 16, 59, 48, 0, 0, 0, 0, 0};
+    localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 33, 10, 55, 52, 0, 0, 0, 0, 0};
     localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 8};
     localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3, 3};
     localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0};
-    localparam int FIRST_EDGES [CASES] = '{12, 8, 20, 12, 12, 12, 12, 22, 22, 12, 12, 12};
+    localparam int FIRST_EDGES [CASES] = '{11, 7, 19, 11, 11, 11, 11, 21, 21, 11, 11, 11};
     localparam bit SUPPLY_RUNS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1};
 
     logic clk;
@@ -112,8 +112,8 @@ module macro_sequencer_tb;
             expect_value("tie0", int'(tie0), 0);
             expect_value("both0", int'(both0), 0);
             expect_value("tie1", int'(tie1), 1);
-            expect_value("started", int'(started), int'(step >= 0));
-            expect_value("finished", int'(finished), int'(step >= (SUPPLY_RUNS[i] ? 2 * SUPPLY_STEPS : 48) + 2));
+            expect_value("started", int'(started), int'(step >= 1));
+            expect_value("finished", int'(finished), int'(step >= (SUPPLY_RUNS[i] ? 2 * SUPPLY_STEPS : 45) + 1));
             if (SUPPLY_RUNS[i]) begin
                 expect_value("both1", int'(both1), 1);
                 if (e < 2 || step >= 2 * SUPPLY_STEPS)
@@ -124,8 +124,8 @@ module macro_sequencer_tb;
                     expect_value("address", int'(a), (step % SUPPLY_STEPS) / 2);
                 end
             end else begin
-                expect_value("both1", int'(both1), (step <= 33 || (step >= 39 && step <= 43)) ? 1 : 0);
-                if (e < 2 || step == 33 || step == 38 || step == 43 || step >= 48)
+                expect_value("both1", int'(both1), int'(step <= 36));
+                if (e < 2 || step == 36 || step >= 45)
                     expect_value("ce", int'(ce), 0);
             end
             if (step >= 0) begin
