@@ -29,9 +29,41 @@ save xmacro.xarray.xc0.bl xmacro.xarray.xc0.blb xmacro.xarray.xc1.bl xmacro.xarr
 save xmacro.xarray.xc4.bl xmacro.xarray.xc4.blb xmacro.xarray.xc5.bl xmacro.xarray.xc5.blb xmacro.xarray.xc6.bl xmacro.xarray.xc6.blb xmacro.xarray.xc7.bl xmacro.xarray.xc7.blb
 save xmacro.xarray.xc8.bl xmacro.xarray.xc8.blb xmacro.xarray.xc9.bl xmacro.xarray.xc9.blb xmacro.xarray.xc10.bl xmacro.xarray.xc10.blb xmacro.xarray.xc11.bl xmacro.xarray.xc11.blb
 save xmacro.xarray.xc12.bl xmacro.xarray.xc12.blb xmacro.xarray.xc13.bl xmacro.xarray.xc13.blb xmacro.xarray.xc14.bl xmacro.xarray.xc14.blb xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
-* The schedule ends by edge 69 even after a failed search.
-stop when v(finished) > 0.6
+
+* SOLVER PHASES
+* With the cosimulation in the circuit ngspice cuts trtol to 1. The search's accesses, the
+* normal-mode reads and the change to block 1 (steps 4..7 and 12..16) keep it, as every figure but
+* the read count comes from them. The power-down, the wake and the other steps run at the default
+* trtol of 7, which ran a 250 ns window at tt 2.6 times faster but put SAE 150 ps late. Each phase
+* starts 5 ns before its first edge, once the cycle before it is quiet.
+set xtrtol=7
+stop when time > 45n
 tran 0.2n 1440n 0 1n
+
+unset xtrtol
+delete all
+stop when v(done) > 0.6
+stop when v(fail) > 0.6
+resume
+
+set xtrtol=7
+let first = floor((time[length(time) - 1] - 10n) / 20n) + 1
+foreach step 4 8 12 17
+  let t_phase = 10n + 20n * (first + $step) - 5n
+  delete all
+  stop when time > $&t_phase
+  resume
+  if $step eq 4 or $step eq 12
+    unset xtrtol
+  else
+    set xtrtol=7
+  end
+end
+
+* The schedule ends by edge 69 even after a failed search.
+delete all
+stop when v(finished) > 0.6
+resume
 
 let v_supply = 1e99
 meas tran v_supply find v(vdd) at=5n
