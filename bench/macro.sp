@@ -9,8 +9,7 @@ ardpairsram whole macro at 50 MHz with the trim search cosimulated
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
 * step) moved a read's chain delay by 0.5 ps and its split by 4 mV. Between accesses the step may
-* grow to 1 ns: the first 300 ns at ss_cold took 375 s instead of 411 s. No figure here is an
-* integral over the idle time, so the power bench keeps the 0.2 ns limit.
+* grow to 1 ns: the first 300 ns at ss_cold took 375 s instead of 411 s.
 .option klu reltol=2e-3 bypass=1
 .include spice/array.spice
 .include spice/ardpairsram.spice
