@@ -5,8 +5,10 @@ ardpairsram wake-up from power-down to the first correct read
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
-* step) moved a read's chain delay by 0.5 ps and its split by 4 mV.
-.option klu reltol=2e-3 bypass=1
+* step) moved a read's chain delay by 0.5 ps and its split by 4 mV. The operating point goes
+* straight to gmin stepping: plain Newton iterations from the initial conditions spent 47 s at tt
+* before they failed. Between accesses the step may grow to 1 ns.
+.option klu reltol=2e-3 bypass=1 noopiter
 .include spice/array.spice
 .include spice/ardpairsram.spice
 .include bench/state_checker.spice
@@ -70,7 +72,7 @@ cq15 q15 0 20f
 .control
 set num_threads=1
 save clk pd high xmacro.vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.2n 131n
+tran 0.2n 131n 0 1n
 let v_supply = 1e99
 meas tran v_supply find v(high) at=5n
 echo "rec v_supply $&v_supply"
