@@ -30,36 +30,28 @@ save xmacro.xarray.xc8.bl xmacro.xarray.xc8.blb xmacro.xarray.xc9.bl xmacro.xarr
 save xmacro.xarray.xc12.bl xmacro.xarray.xc12.blb xmacro.xarray.xc13.bl xmacro.xarray.xc13.blb xmacro.xarray.xc14.bl xmacro.xarray.xc14.blb xmacro.xarray.xc15.bl xmacro.xarray.xc15.blb
 
 * SOLVER PHASES
-* With the cosimulation in the circuit ngspice cuts trtol to 1. The search's accesses, the
-* normal-mode reads and the change to block 1 (steps 4..7 and 12..16) keep it, as every figure but
-* the read count comes from them. The power-down, the wake and the other steps run at the default
-* trtol of 7, which ran a 250 ns window at tt 2.6 times faster but put SAE 150 ps late. Each phase
-* starts 5 ns before its first edge, once the cycle before it is quiet.
+* With the cosimulation in the circuit ngspice cuts trtol to 1. The search, block 0 and the change
+* to block 1 (steps up to 16) keep it, as every figure but the read count comes from them. The
+* power-down and the wake before edge 2 and the high-speed and dependable steps run at the default
+* trtol of 7, which ran a 250 ns window at tt 2.6 times faster but put SAE 150 ps late. Block 0's
+* writes stay at trtol 1: a read right after writes run at 7 came out up to 30 ps late at ff_hot.
 set xtrtol=7
 stop when time > 45n
 tran 0.2n 1440n 0 1n
 
 unset xtrtol
 delete all
-stop when v(done) > 0.6
-stop when v(fail) > 0.6
+stop when v(started) > 0.6
 resume
 
-set xtrtol=7
-let first = floor((time[length(time) - 1] - 10n) / 20n) + 1
-foreach step 4 8 12 17
-  let t_phase = 10n + 20n * (first + $step) - 5n
-  delete all
-  stop when time > $&t_phase
-  resume
-  if $step eq 4 or $step eq 12
-    unset xtrtol
-  else
-    set xtrtol=7
-  end
-end
+let first = floor((time[length(time) - 1] - 10n) / 20n)
+let t_loose = 10n + 20n * (first + 17) - 5n
+delete all
+stop when time > $&t_loose
+resume
 
 * The schedule ends by edge 69 even after a failed search.
+set xtrtol=7
 delete all
 stop when v(finished) > 0.6
 resume
