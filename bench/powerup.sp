@@ -8,8 +8,7 @@ ardpairsram first access after power-up, from either state of the power-down log
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
 * step) moved a read's chain delay by 0.5 ps and its split by 4 mV. The operating point goes
-* straight to gmin stepping: plain Newton iterations from the initial conditions spent 47 s at tt
-* before they failed. Between accesses the step may grow to 1 ns.
+* straight to gmin stepping, as in the wake bench. Between accesses the step may grow to 1 ns.
 .option klu reltol=2e-3 bypass=1 noopiter
 .include spice/array.spice
 .include spice/ardpairsram.spice
