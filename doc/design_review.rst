@@ -178,15 +178,17 @@ held for the plan, with the fix that the design carries and the test or run that
      - medium
      - A project row at every corner: from the last of the block's select lines (even, odd, pair) to
        reach 90% at its far driver, to the word line's 10% point, at least 100 ps.
-     - macro bench, block change at step 17; row block_select_margin.
+     - macro bench, first access of block 1 (schedule step 16); row block_select_margin.
    * - R18
      - Block runs on an ideal VDDP, and whole-macro reads with the default trtol, disagree by 14% at
        tt: the macro's VDDP dips to 1.71 V behind the header, and the default trtol puts the chain
        and the decoder 70 to 120 ps late.
      - high
      - The model's rows run wakes the periphery through the header; its transistor read runs with
-       trtol=1. The macro bench keeps the default trtol for run time; at tt its worst read agreed
-       with the trtol=1 read within 4 ps in the CI run of d810dd0.
+       trtol=1. The macro bench has a cosimulated sequencer, and ngspice cuts trtol to 1 in any
+       circuit with XSPICE devices, so its reads ran at trtol=1 too (found later, see Design
+       failures, "Macro bench at trtol 1 without saying so"); at tt its worst read agreed with the
+       model's read within 4 ps in the CI run of d810dd0.
      - model bench at every corner (rows model_agreement, model_read_access).
    * - R19
      - The delay chain's unit does not follow the cell current: its legs' pull-down copies at

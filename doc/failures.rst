@@ -222,10 +222,11 @@ WLOFF) took 0.59 ns against 0.49 ns in the rows run, and its word line rose 90 p
   line rose and fell within 7 ps of the rows run.
 
 Model against transistors after both fixes: 2.170 against 2.234 ns at tt (2.9%), 3.118 against
-3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs (schematic blocks, extracted column). The macro bench keeps the default
-trtol for its run time. Its worst read at tt in the CI run of d810dd0 (2.238 ns at code 2) agrees
-with the model bench's trtol=1 read at the same code (2.234 ns), so the late chain of the first
-model deck (which had no step limit between accesses) did not show there.
+3.247 ns at ss_cold (4.0%), in `signoff sim ... model` runs (schematic blocks, extracted column). The macro bench's worst read at
+tt in the CI run of d810dd0 (2.238 ns at code 2) agrees with the model bench's trtol=1 read at the
+same code (2.234 ns). We took that to mean the default trtol did the macro bench no harm, but the
+macro bench had run at trtol 1 all along, because of its cosimulated sequencer (see "Macro bench at
+trtol 1 without saying so").
 
 Delay-chain units set by charge sharing, not by their legs
 ------------------------------------------------------------
@@ -361,3 +362,39 @@ of 50 and 100 ps with trtol=1 let the error check set the step on the edges. The
 one sample moved from 0.59487 to 0.59477, the worst of 40 from 0.630076 to 0.630081, and no written
 cell changed state; a plain 20 ps limit moved the dependable peak by 0.15 mV and was dropped. The
 write pulse of a write-margin sample moved from 3.8947 to 3.8920 ns.
+
+Macro bench at trtol 1 without saying so
+----------------------------------------
+
+ngspice cuts trtol to 1 in any circuit with XSPICE devices ("Reducing trtol to 1 for xspice 'A'
+devices" in the log), so the macro and supply decks, whose sequencer is cosimulated, never ran at
+the default trtol of 7 that their comments gave. This is why trtol 12 changed nothing in the trials
+of "Whole-macro run over 20 minutes with the column extracted". `set xtrtol=N` sets it, also
+between a `stop` and a `resume`. Trtol 7 over a whole 250 ns window at tt ran 2.6 times faster but
+put SAE 144 to 160 ps late and Q 116 to 185 ps late in every search read, so it was not taken.
+
+The macro deck now runs in phases: the power-down and the wake before edge 2, and the high-speed and
+dependable steps, at trtol 7; the search, block 0 and the first access of block 1, from which
+every figure but the read count comes, at trtol 1. A first version also ran block 0's writes at
+trtol 7, and at ff_hot the first read after them came out 30 ps late with 18.5 mV more split (1.753
+against 1.783 ns): the state at the `resume` carried the error. Block 0 stays at trtol 1. Against
+the same schedule at trtol 1 throughout, the final deck gave 1.754 against 1.753 ns, 323.41
+against 323.46 mV and 371 ps both at ff_hot; at sf_cold a version with block 0's writes at 7 gave
+2.746 against 2.745 ns and 517 ps both.
+
+The schedule was also shortened within the plan's definition, from 48 steps to 45: the priming read
+is gone (the search leaves 0x5555 on Q, so each group of reads starts with 0xAAAA and every Q still
+toggles), block 1 changes mode once (three high-speed writes, one idle edge while BOTH1 falls, then
+eight dependable reads covering both rows of each pair), step 0 falls on the edge after the search's
+last access, and the run stops 1 ns after the last read is sampled. The supply, wake and power-up
+decks step up to 1 ns between accesses, and the wake and power-up operating points start with gmin
+stepping (direct Newton spent 47 s failing at tt). Alone, the macro bench took 12.1 minutes at tt
+(19.9 before) and 13.3 at sf_cold, the supply run 8.5, the wake run 1.75 at tt (2.70 before).
+Figures against the CI run of d810dd0: read access 2.237 against 2.238 ns at tt and 2.738 against
+2.735 ns at sf_cold, split 358.5 against 359.25 mV at tt, block-select margin 465 against 468 ps
+(the block change now follows a read of row 7, so every address bit flips), supply current
+248.45 against 248.58 uA, wake 22.73 against 22.76 ns.
+
+Two other levers were measured and not taken: vntol 1e-4 (5% faster on a 195 ns window, figures
+within 1 to 3 mV) and method=gear (slower than the trapezoidal rule). Moving the sequencer's 0.25 ns
+output delay into the d_cosim model gave the same iterations and time, and stays for clarity.
