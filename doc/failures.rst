@@ -395,6 +395,12 @@ Figures against the CI run of d810dd0: read access 2.237 against 2.238 ns at tt 
 (the block change now follows a read of row 7, so every address bit flips), supply current
 248.45 against 248.58 uA, wake 22.73 against 22.76 ns.
 
+A middle setting was tried for the figure phases, trtol 2 and 3 in place of 1, in runs at tt,
+ff_hot and sf_cold (trtol 2) and tt and ff_hot (trtol 3), five at once. Each run read all 24 words
+right, but the measures at the first normal-mode read found no Q crossing in its cycle and ngspice
+then stopped with a segmentation fault (exit -11), so the runs gave no figures and the setting was
+dropped. The cause was not looked into further.
+
 Two other levers were measured and not taken: vntol 1e-4 (5% faster on a 195 ns window, figures
 within 1 to 3 mV) and method=gear (slower than the trapezoidal rule). Moving the sequencer's 0.25 ns
 output delay into the d_cosim model gave the same iterations and time, and stays for clarity.
