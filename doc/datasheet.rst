@@ -156,11 +156,16 @@ can be simulated against. A normal-mode read takes
 
 where the latch input is the split, signed by the stored bit, less the margin-read offset when MR
 is on and the latch's own offset. The model bench (``bench/model.py``) takes every figure from block
-runs at the corner: the column alone (extracted) for the slopes, the onset, the latch's resolve law
-and the output bit's delay, the margin bench's deck for the two offsets, and the control, delay chain
-and decoder behind the header, with the sixteen columns' load taken from the extraction, for the
-decode delay, the word-line width of each code and the delay to SAE. It then runs the trim search
-around the model to settle a code, and reads the whole macro at that code.
+runs at the corner, each behind the header as in the macro: the column alone (extracted), with SAE
+through the control's own stages into sixteen columns' load, for the slopes, the onset, the latch's
+resolve law and the output bit's delay (its slower edge), the margin bench's deck for the two
+offsets, and the control, delay chain and decoder at the macro's 20 ns cycle, with the sixteen
+columns' load taken from the extraction, for the decode delay, the word-line width of each code and
+the delay to SAE. It then runs the trim search around the model to settle a code, and reads the
+whole macro at that code. Two rows compare the model with that read: model_agreement (the access)
+and model_split_error (the far column's split at SAE). In the CI run of 24825b8 they gave 1.2 to
+2.2% and 7.6 to 9.7% over the five corners, the model's split higher than the transistors' at every
+corner. The figure tables below are from the earlier run that they name.
 
 Figures
 -------

@@ -146,10 +146,14 @@ held for the plan, with the fix that the design carries and the test or run that
      - With the column extracted, mismatch rows, the column configuration and a trim search in the power
        run, CI grows past 75 minutes and the macro at ss_cold past its time-out.
      - medium
-     - The macro's mode tests start the edge after the search is done; the macro may step 1 ns between
-       accesses; the margin bench steps 10 ps at most; the supply run has five writes and five reads a
-       phase; the run count follows the measured peak memory of a macro-level run.
-     - run times of every bench in the CI log (README, CPU time).
+     - The macro's mode tests start the edge after the search's last access; the macro may step 1 ns
+       between accesses; the margin bench steps 10 ps at most; the supply run has four writes and four
+       reads a phase; the run count follows the measured peak memory of a macro-level run. Since
+       R33 the macro bench runs its figure-free phases at trtol 7, the array benches start with gmin
+       stepping from a lighter set of initial conditions, and the short benches' step limits follow
+       recorded comparisons.
+     - run times of every bench in the CI log (README, CPU time); the longest run is still over the
+       aim (R33).
    * - R14
      - A word-line driver that drives one column's 4 fF has a fast edge and no pair skew, so the column
        alone reads a better ratio than the array's far column.
@@ -230,3 +234,19 @@ held for the plan, with the fix that the design carries and the test or run that
        followed it to 7.20 ns (7.25 ns from the transistors). At ss_cold the same slip loses every
        other access, which the fault's notes say.
      - fault tests/faults/sae_stage_long_pullup.patch on model_read_access.
+   * - R33
+     - The CI run of 1e805ca, six runs at once, took 2 h 05 min and 622 CPU-minutes on another
+       machine of this kind against 68 minutes and 330 CPU-minutes here. Every bench ran 1.6 to 2.8
+       times slower, all five whole-macro runs and the chain run at sf_cold hit their 30-minute
+       time-outs, and the macro's rows had no value.
+     - high
+     - Measured first: a whole-macro run alone took 19.9 minutes at tt and ran 1.4 times slower as
+       one of six. The macro bench had run at trtol 1 all along (ngspice cuts it for XSPICE
+       devices); it now runs the phases that give no figure at trtol 7 and a schedule of 45 steps.
+       The array benches' operating points start with gmin stepping, the bitline decks use KLU and a
+       4 ps step, and the disturb and write-margin decks let trtol 1 set the step. The CI run of
+       24825b8 took 197 CPU-minutes, with the macro at sf_cold the longest run at 16.5 minutes, so
+       the aims of 165 CPU-minutes and 12 minutes a run are missed and listed as pending. Time-outs
+       are three times each run alone.
+     - run times of every bench in the CI log (README, CPU time); Design failures, "CI past its limit
+       on a slower machine" and "Macro bench at trtol 1 without saying so".
