@@ -247,6 +247,6 @@ held for the plan, with the fix that the design carries and the test or run that
        4 ps step, and the disturb and write-margin decks let trtol 1 set the step. The CI run of
        24825b8 took 197 CPU-minutes, with the macro at sf_cold the longest run at 16.5 minutes, so
        the aims of 165 CPU-minutes and 12 minutes a run are missed and listed as pending. Time-outs
-       are three times each run alone.
+       are at least three times each run's longest in that CI run.
      - run times of every bench in the CI log (README, CPU time); Design failures, "CI past its limit
        on a slower machine" and "Macro bench at trtol 1 without saying so".

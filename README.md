@@ -21,28 +21,29 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-The run is `.ci/run` on a clean clone of commit d810dd0 (2026-12-24), whose output ends with these
+The run is `.ci/run` on a clean clone of commit 24825b8 (2026-12-25), whose output ends with these
 tables, typed out by `bench/results_table.py` from signoff's `values.csv`; each cell is the worst
 value at that corner, or the range where a row has two bounds. Every block is simulated at
 transistor level; the column is its extraction from the drawn layout (capacitance only) wherever
 the last column says extracted, and the other blocks are their schematics. model_read_access,
 model_search and model_reads come from the real-number model, whose figures come from block runs
-at that corner; model_agreement compares it with a whole-macro read at the model's code, and
+at that corner; model_agreement compares its access with a whole-macro read at the model's code,
+model_split_error its split at SAE with the far column's in that read, and
 model_transistor_reads checks that read. The trim_bench, reset and flow rows come from the trim
 search's RTL (Verilator around the model, Icarus) and its routed layout (OpenROAD), once; signoff
 calls their netlist 'configured'. The dependable rows are the worst of 40 mismatch samples at tt,
 125 C and 1.62 V; write_margin and read_upsets_fs_hot count errors over 40 samples. The planted
 faults (margin-read on the wrong side, the missing bitline contact, the dropped guard step and the
-slow LATE-line mux copy) were all caught in the same run.
+SAE stage's long pull-up) were all caught in the same run.
 
 The column alone (`signoff/column.toml`), word lines from the decoder's schematics and the other
 fifteen columns' extracted load:
 
 | row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | netlist (signoff) | column |
 |---|---|---|---|---|---|---|---|---|---|
-| column_highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564646 | 0.582818 | 0.550904 | 0.590307 | layout | extracted |
-| column_wordline_edge | <= 40 | ps | 29.68 | 38.3 | 29.07 | 37 | 36.59 | layout | extracted |
-| column_pair_skew | <= 5 | ps | 0.02 | 0.04 | 0.03 | 0.03 | 0.03 | layout | extracted |
+| column_highspeed_ratio | <= 0.65 |  | 0.572827 | 0.564569 | 0.582646 | 0.550904 | 0.590328 | layout | extracted |
+| column_wordline_edge | <= 40 | ps | 30.01 | 38.54 | 29.39 | 37.13 | 36.81 | layout | extracted |
+| column_pair_skew | <= 5 | ps | 0.03 | 0.04 | 0.03 | 0.03 | 0.03 | layout | extracted |
 
 The macro (`signoff/ardpairsram.toml`):
 
@@ -50,19 +51,19 @@ The macro (`signoff/ardpairsram.toml`):
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic | extracted |
 | function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic | extracted |
-| read_access | <= 6 | ns | 2.238 | 3.254 | 1.752 | 2.912 | 2.735 | schematic | extracted |
-| bitline_split | >= 100 | mV | 359.25 | 278.3 | 320.05 | 223.34 | 396.51 | schematic | extracted |
-| highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564757 | 0.582818 | 0.550904 | 0.590768 | schematic | extracted |
-| dependable_ratio | <= 0.7 |  | 0.630076 |  |  |  |  | schematic | extracted |
+| read_access | <= 6 | ns | 2.237 | 3.261 | 1.754 | 2.913 | 2.738 | schematic | extracted |
+| bitline_split | >= 100 | mV | 358.5 | 279.28 | 323.41 | 223.77 | 396.4 | schematic | extracted |
+| highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564811 | 0.583112 | 0.550933 | 0.590857 | schematic | extracted |
+| dependable_ratio | <= 0.7 |  | 0.630081 |  |  |  |  | schematic | extracted |
 | dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic | extracted |
-| wake | <= 30 | ns | 22.7564 | 24.14 | 22.1004 | 23.4668 | 23.3795 | schematic | extracted |
+| wake | <= 30 | ns | 22.7291 | 24.1041 | 22.098 | 23.4477 | 23.3458 | schematic | extracted |
 | retention_current | <= 15 | uA |  |  | 1.5856 |  |  | schematic | extracted |
-| supply_current | <= 250 | uA | 248.579 |  |  |  |  | schematic | extracted |
-| margin_offset | >= 60 and <= 90 | mV | 76.333 | 74.899 | 72.61 | 63.862 | 68.182 | schematic | extracted |
-| model_agreement | <= 15 | % | 2.82926 | 3.94717 | 2.83984 | 3.17253 | 4.3232 | schematic |  |
-| model_read_access | <= 6 | ns | 2.1706 | 3.1197 | 1.7004 | 2.814 | 2.6181 | schematic |  |
+| supply_current | <= 250 | uA | 248.449 |  |  |  |  | schematic | extracted |
+| margin_offset | >= 60 and <= 90 | mV | 76.274 | 74.168 | 72.39 | 63.53 | 68.1 | schematic | extracted |
+| model_agreement | <= 15 | % | 1.5185 | 1.79574 | 1.35491 | 1.19567 | 2.18251 | schematic |  |
+| model_read_access | <= 6 | ns | 2.2031 | 3.1932 | 1.7255 | 2.8757 | 2.6721 | schematic |  |
 | trim_bench | <= 0 |  | 0 |  |  |  |  | configured |  |
-| trim_cases | >= 9 |  | 13 |  |  |  |  | configured |  |
+| trim_cases | >= 9 |  | 9 |  |  |  |  | configured |  |
 | reset_test | <= 0 |  | 0 |  |  |  |  | configured |  |
 | flow_violations | <= 0 |  | 0 |  |  |  |  | configured |  |
 | flow_setup_slow | >= 0 | ns | 7.0801 |  |  |  |  | configured |  |
@@ -73,31 +74,33 @@ The macro (`signoff/ardpairsram.toml`):
 | power_reads | <= 0 | bits | 0 |  |  |  |  | schematic | extracted |
 | retention_data | <= 0 | cells |  |  | 0 |  |  | schematic | extracted |
 | powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
-| wordline_edge | <= 40 | ps | 29.74 | 38.3 | 29.07 | 37.02 | 36.62 | schematic | extracted |
-| pair_skew | <= 5 | ps | 0.02 | 0.04 | 0.03 | 0.03 | 0.03 | schematic | extracted |
-| trim_code0 | <= 60 | mV | -2.35904 | 136.28 | -2.40904 | -1.86754 | 215.351 | schematic | extracted |
-| trim_step_min | >= 80 | mV | 115.52 | 101.166 | 121.329 | 86.176 | 107.45 | schematic | extracted |
-| trim_step_max | <= 150 | mV | 235.056 | 135.004 | 199.444 | 134.662 | 168.066 | schematic | extracted |
-| wordline_off_at_sae | <= 300 | mV | 0.170392 | 0.183523 | 0.608279 | 0.418616 | 0.162531 | schematic | extracted |
-| block_select_margin | >= 100 | ps | 468 | 675 | 370 | 663 | 528 | schematic | extracted |
+| wordline_edge | <= 40 | ps | 30.02 | 38.38 | 29.54 | 37.18 | 36.87 | schematic | extracted |
+| pair_skew | <= 5 | ps | 0.03 | 0.04 | 0.03 | 0.03 | 0.04 | schematic | extracted |
+| trim_code0 | <= 60 | mV | -2.26955 | 147.929 | -2.50438 | -1.83834 | 229.073 | schematic | extracted |
+| trim_step_min | >= 80 | mV | 112.309 | 101.448 | 121.359 | 86.131 | 104.12 | schematic | extracted |
+| trim_step_max | <= 150 | mV | 235.015 | 133.442 | 199.545 | 134.786 | 168.134 | schematic | extracted |
+| wordline_off_at_sae | <= 300 | mV | 0.165375 | 0.16205 | 0.608074 | 0.413491 | 0.167024 | schematic | extracted |
+| block_select_margin | >= 100 | ps | 465 | 667 | 371 | 665 | 517 | schematic | extracted |
 | write_margin | <= 0 | cells |  |  |  |  | 0 | schematic | extracted |
 | read_upsets_fs_hot | <= 0 | cells |  |  |  | 0 |  | schematic | extracted |
+| model_split_error | <= 15 | % | 8.63 | 7.55178 | 9.17929 | 8.56159 | 9.6964 | schematic |  |
 | model_search | <= 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 
 Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
 "Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs").
-supply_current is met by 1.4 uA, inside the 3 uA spread between two windows of the supply run
-(Design failures, "Supply current over the limit"); it moved from 249.4 to 248.6 uA with the
-redrawn leaf schematics. Their netlists match the old ones device for device but list the devices
-in another order, and a reordered copy of the old netlists moved the chain bench's figures by as
-much, so we take the move to be the solver's response to that order. The crossing corners are run outside CI (Crossing corners);
-four of their rows miss and are listed as well.
+trim_code0 at sf_cold rose from 215.4 to 229.1 mV when the chain bench started its control's
+flip-flops cleared instead of near mid-rail (Design failures, "Operating points of the array
+benches"). supply_current is met by 1.6 uA, inside the 3 uA spread between two windows of the
+supply run (Design failures, "Supply current over the limit"). The run-time targets of half the CPU
+time and no run over 12 minutes are missed and listed too (CPU time, below). The crossing corners
+are run outside CI (Crossing corners); four of their rows miss and are listed as well.
 
-Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.254 ns at
+Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.261 ns at
 ss_cold); dependable_ratio_60 missed (0.630, 23 of 40 samples over 0.60); sense_offset_sigma
-8.27 mV over 40 samples at tt; supply_current_code7 270.1 uA at tt; column_area 320.33 um2 (the
+9.31 mV over 40 samples at tt (8.27 mV before the margin run was put behind the header, whose
+devices draw mismatch too); supply_current_code7 270.1 uA at tt; column_area 320.33 um2 (the
 column's bounding box). All but column_area hold the extracted column.
 
 ## Running it
@@ -197,33 +200,43 @@ that vlnggen lists them, which `make cosim` checks.
 
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
 run, from its deck's start to its log's last line, or a command bench's start to its end. Each run
-is one thread on a core of its own (six at a time, capped by memory, on 8 cores). The whole CI run
-took 68 minutes of wall-clock time; its runs took 330 minutes. The longest run was macro at
-sf_cold, 25.4 minutes, the only bench over the 20 minutes that the review asks for. The macro keeps
-a 30-minute time-out, and what was tried is in Design failures, "Whole-macro run over 20 minutes
-with the column extracted". The planted faults took another 5 minutes within the run.
+is one thread on a core of its own, six at a time (capped by memory) on 8 cores. The last column
+is the longest run of the bench alone on the same machine, from `signoff sim` while the benches
+were reworked, with at most a few other runs beside it. A whole-macro run took 19.9 minutes alone
+at tt before the rework, and the first 300 ns of it ran 1.36 to 1.42 times slower as one of six at
+once (Design failures, "CI past its limit on a slower machine").
+
+The whole CI run took 50 minutes of wall-clock time, against 68 before, and its runs 197
+CPU-minutes, against 330. The planted faults took another 25 CPU-minutes and 15 minutes of wall
+clock after the rows, most of it the model bench at sf_cold under the SAE-stage fault. That misses
+the aims of 45 minutes and 165 CPU-minutes, and the macro bench at 16.5 minutes (sf_cold) misses the
+aim of no run over 12, so on a machine twice as slow the macro would take near 33 minutes. Its
+time-out is 60 minutes and the supply run's 35, over three times their longest runs in this CI run. What was
+tried is in Design failures, "Macro bench at trtol 1 without saying so".
 
 The column's configuration:
 
-| bench | runs | total, min | longest run, min | longest at |
-|---|---|---|---|---|
-| column_read | 5 | 32.9 | 11.2 | sf_cold |
+| bench | runs | total, min | longest run, min | longest at | longest alone, min |
+|---|---|---|---|---|---|
+| column_read | 5 | 6.9 | 1.6 | sf_cold | 1.4 (sf_cold) |
+| all | 5 | 6.9 | 1.6 | column_read sf_cold |  |
 
 The macro's configuration:
 
-| bench | runs | total, min | longest run, min | longest at |
-|---|---|---|---|---|
-| bitline | 5 | 28.5 | 7.3 | sf_cold |
-| chain | 5 | 29.4 | 11.3 | sf_cold |
-| disturb | 80 | 28.9 | 0.5 | tt_temp_125_vdd_1.62_sample_17 |
-| flow | 1 | 1.5 | 1.5 | tt |
-| macro | 5 | 121.7 | 25.4 | sf_cold |
-| margin | 45 | 10.1 | 0.3 | tt_sample_1 |
-| model | 5 | 24.5 | 5.6 | sf_cold |
-| power | 1 | 11.2 | 11.2 | tt |
-| powerup | 5 | 7.7 | 2.0 | sf_cold |
-| reset | 1 | 0.0 | 0.0 | tt |
-| retention | 1 | 1.1 | 1.1 | ff_hot |
-| trim_bench | 1 | 0.4 | 0.4 | tt |
-| wake | 5 | 13.5 | 3.4 | ss_cold |
-| write_margin | 40 | 18.3 | 0.6 | sf_cold_sample_34 |
+| bench | runs | total, min | longest run, min | longest at | longest alone, min |
+|---|---|---|---|---|---|
+| bitline | 5 | 7.4 | 1.6 | ss_cold | 1.5 (sf_cold) |
+| chain | 5 | 20.3 | 4.8 | sf_cold | 3.5 (sf_cold) |
+| disturb | 80 | 9.2 | 0.2 | fs_hot_sample_15 | 0.1 (a sample) |
+| flow | 1 | 1.4 | 1.4 | tt |  |
+| macro | 5 | 73.8 | 16.5 | sf_cold | 13.3 (sf_cold) |
+| margin | 45 | 11.6 | 0.3 | tt_sample_33 | 0.2 (tt) |
+| model | 5 | 24.7 | 9.5 | sf_cold | 6.5 (sf_cold) |
+| power | 1 | 10.6 | 10.6 | tt | 8.5 (tt) |
+| powerup | 5 | 7.8 | 2.0 | sf_cold | 0.9 (tt) |
+| reset | 1 | 0.0 | 0.0 | tt |  |
+| retention | 1 | 1.4 | 1.4 | ff_hot |  |
+| trim_bench | 1 | 0.4 | 0.4 | tt |  |
+| wake | 5 | 11.1 | 2.4 | tt | 1.8 (tt) |
+| write_margin | 40 | 10.5 | 0.4 | sf_cold_sample_8 | 0.2 (a sample) |
+| all | 200 | 190.0 | 16.5 | macro sf_cold |  |
