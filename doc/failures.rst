@@ -303,6 +303,14 @@ simulated time logged against the wall clock):
 - The extracted column costs 18% against its schematics: 322 s against 273 s for the same 300 ns
   side by side, with 148906 matrix entries against 101844.
 
+The fixes are in the entries below ("Operating points of the array benches", "Step limits of the
+short benches", "Macro bench at trtol 1 without saying so", "Model runs behind the header"). The CI
+run of 24825b8 on a clean clone took 50 minutes and 197 CPU-minutes of runs, with the macro at
+sf_cold the longest run at 16.5 minutes (13.3 alone). That misses the aims of 45 minutes, 165
+CPU-minutes and 12 minutes a run, which stay on the pending list. The planted SAE-stage fault adds
+another 15 minutes of wall clock after the rows, as it reruns the model bench at every corner and
+its run at sf_cold took 8.2 minutes.
+
 Model split above the transistors
 ---------------------------------
 
