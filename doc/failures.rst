@@ -409,6 +409,13 @@ right, but the measures at the first normal-mode read found no Q crossing in its
 then stopped with a segmentation fault (exit -11), so the runs gave no figures and the setting was
 dropped. The cause was not looked into further.
 
+The supply run's 1 ns step between accesses was measured only together with the shorter start of
+its schedule (248.58 against 248.45 uA at tt), so the share of each change in that 0.13 uA is not
+known. In every macro and supply run the first stop (at 45 ns) is logged as "doAnalyses: Too many
+iterations without convergence" before "tran simulation interrupted"; the later stops log "pause
+requested", and each run resumes and finishes with all its reads right. We take the first message
+to be ngspice's wording for that stop, without having checked its source.
+
 Two other levers were measured and not taken: vntol 1e-4 (5% faster on a 195 ns window, figures
 within 1 to 3 mV) and method=gear (slower than the trapezoidal rule). Moving the sequencer's 0.25 ns
 output delay into the d_cosim model gave the same iterations and time, and stays for clarity.
