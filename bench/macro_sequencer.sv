@@ -30,8 +30,11 @@ module macro_sequencer #(
     localparam logic [15:0] N = 16'hAAAA;
     localparam int SEARCH_FIRST = 2;
     localparam int SEARCH_LAST = 23;   // the schedule starts here at the latest
-    localparam int SUPPLY_STEPS = 8;  // each phase of the supply run: four writes and four reads
-    localparam int LAST_STEP = SUPPLY_RUN ? 2 * SUPPLY_STEPS - 1 : 44;
+    localparam int SUPPLY_PAIRS = 8;        // write and read pairs at the searched code
+    localparam int SUPPLY_PAIRS_CODE7 = 4;  // then at code 7
+    localparam int SUPPLY_ROWS = 3;
+    localparam int SUPPLY_CODE7_STEP = 2 * SUPPLY_PAIRS + 1;
+    localparam int LAST_STEP = SUPPLY_RUN ? 2 * (SUPPLY_PAIRS + SUPPLY_PAIRS_CODE7) : 44;
     localparam real FINISH_DELAY = 1.0;
     localparam int NEVER = 1000;
 
@@ -102,18 +105,18 @@ module macro_sequencer #(
     endfunction
 
     // SUPPLY SCHEDULE
-    // Row r is written and then read, r = 0..3; the second phase writes the inverse.
+    // Pair k writes row k mod 3 and reads it back, with N for even k and P for odd k. The row count
+    // is odd, so every write flips all sixteen cells of its row and every read flips all of Q. The
+    // search leaves P in row 0 and on Q and N in row 1, and step 0 writes P to row 2.
     function automatic step_t supply_step(input int step);
-        logic [15:0] word;
-        int row;
+        int pair;
 
-        if (step < 0 || step >= 2 * SUPPLY_STEPS)
+        if (step == 0)
+            return '{WRITE, 4'd2, P};
+        if (step < 0 || step > LAST_STEP)
             return '{IDLE, 4'd0, 16'h0000};
-        row = (step % SUPPLY_STEPS) / 2;
-        word = row % 2 == 0 ? P : N;
-        if (step >= SUPPLY_STEPS)
-            word = ~word;
-        return '{step % 2 == 0 ? WRITE : READ, 4'(row), word};
+        pair = (step - 1) / 2;
+        return '{step % 2 == 1 ? WRITE : READ, 4'(pair % SUPPLY_ROWS), pair % 2 == 0 ? N : P};
     endfunction
 
     function automatic step_t schedule(input int step);
@@ -227,6 +230,6 @@ module macro_sequencer #(
     assign a = searching ? search_a : upcoming.access != IDLE ? upcoming.address : held_a;
     assign d = searching ? search_d : upcoming.access == WRITE ? upcoming.word : held_d;
     assign mr = searching ? search_mr : 1'b0;
-    assign trim = searching ? search_trim : SUPPLY_RUN && step >= SUPPLY_STEPS ? 3'd7 : fuse_code;
+    assign trim = searching ? search_trim : SUPPLY_RUN && step >= SUPPLY_CODE7_STEP ? 3'd7 : fuse_code;
 
 endmodule

@@ -1,9 +1,9 @@
 ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer, built for the supply run, runs the trim search
-* from edge 2, then from the edge after the search's last access alternates a write of row r and its read
-* (r = 0..3) at the searched code, schedule steps 0..7, and the same with the inverse words at code 7,
-* steps 8..15. Four of each keep the run under 20 minutes at the typical corner. The macro has a
-* supply of its own, so the host's buffers stay out of the figure.
+* from edge 2. From the edge after the search's last access it writes row 2 (schedule step 0), then
+* alternates a write of row k mod 3 and its read, eight pairs at the searched code (steps 1..16) and
+* four at code 7 (steps 17..24). Each write flips every cell of its row and each read every bit of Q.
+* The macro has a supply of its own, so the host's buffers stay out of the figure.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -29,9 +29,9 @@ save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 * from 248.58 to 248.45 uA, and at code 7 from 270.1 to 270.14 uA.
 set xtrtol=7
 stop when time > 45n
-tran 0.2n 820n 0 1n
+tran 0.2n 1000n 0 1n
 
-* The schedule ends by edge 40 even after a failed search.
+* The schedule ends by edge 49 even after a failed search.
 unset xtrtol
 delete all
 stop when v(finished) > 0.6
@@ -42,7 +42,7 @@ meas tran v_supply find v(vdd) at=5n
 echo "rec v_supply $&v_supply"
 let half = v_supply/2
 let t_end = time[length(time) - 1]
-let stopped = t_end lt 820n
+let stopped = t_end lt 1000n
 echo "rec stopped $&stopped"
 
 * SEQUENCER STATUS AT THE END
@@ -59,12 +59,12 @@ let first = floor((t_started - 10n) / 20n)
 echo "rec first_edge $&first"
 
 * SUPPLY, EACH PHASE
-* 8 cycles from just after the phase's first edge
+* from just after the edge of step 1 to just after the edge of step 17, then on to step 25
 foreach phase 0 1
-  let rising = first + 8 * $phase + 1
+  let rising = first + 2 + 16 * $phase
   let t_from = 1e99
   meas tran t_from when v(clk)=$&half rise=$&rising
-  let rising = rising + 8
+  let rising = rising + 16 - 8 * $phase
   let t_to = 1e99
   meas tran t_to when v(clk)=$&half rise=$&rising
   let t_from = t_from + 50p
@@ -75,16 +75,14 @@ foreach phase 0 1
 end
 
 * READ DATA, sampled at the edge after each read
-foreach phase 0 1
-  foreach r 0 1 2 3
-    let rising = first + 8 * $phase + 2 * $r + 3
-    let t_sample = 1e99
-    meas tran t_sample when v(clk)=$&half rise=$&rising
-    foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let q = 1e99
-      meas tran q find v(q$b) at=$&t_sample
-      echo "rec q_p{$phase}_r{$r}_b{$b} $&q"
-    end
+foreach pair 0 1 2 3 4 5 6 7 8 9 10 11
+  let rising = first + 4 + 2 * $pair
+  let t_sample = 1e99
+  meas tran t_sample when v(clk)=$&half rise=$&rising
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let q = 1e99
+    meas tran q find v(q$b) at=$&t_sample
+    echo "rec q_k{$pair}_b{$b} $&q"
   end
 end
 .endc

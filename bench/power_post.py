@@ -3,24 +3,21 @@
 import records
 from macro_post import level, number
 
-READS, BITS = 4, 16
-CHECKER = 0x5555
+PAIRS, BITS = 12, 16  # eight pairs at the searched code, then four at code 7
 PHASES = ("searched code", "code 7")
 
 
-def expected(phase, row):
-    word = CHECKER if row % 2 == 0 else CHECKER ^ 0xFFFF
-    return word ^ 0xFFFF if phase else word
+def expected(pair):
+    return 0xAAAA if pair % 2 == 0 else 0x5555
 
 
 def read_errors(found):
     threshold = records.need(found, "v_supply") / 2
     errors = 0
-    for phase in range(len(PHASES)):
-        for row in range(READS):
-            for bit in range(BITS):
-                high = records.need(found, f"q_p{phase}_r{row}_b{bit}") > threshold
-                errors += high != bool(expected(phase, row) >> bit & 1)
+    for pair in range(PAIRS):
+        for bit in range(BITS):
+            high = records.need(found, f"q_k{pair}_b{bit}") > threshold
+            errors += high != bool(expected(pair) >> bit & 1)
     return errors
 
 

@@ -12,12 +12,11 @@ def log(searched=-115e-6, code7=-130e-6, supply=1.8, flip=None, status=None, sto
     bits = {"done": 1, "fail": 0, "fuse2": 0, "fuse1": 1, "fuse0": 1}
     bits.update(status or {})
     lines += [f"rec {name} {value * supply}" for name, value in bits.items()]
-    for phase in (0, 1):
-        for row in range(power_post.READS):
-            word = power_post.expected(phase, row)
-            for bit in range(16):
-                high = bool(word >> bit & 1) != (flip == (phase, row, bit))
-                lines.append(f"rec q_p{phase}_r{row}_b{bit} {supply if high else 0.0}")
+    for pair in range(power_post.PAIRS):
+        word = power_post.expected(pair)
+        for bit in range(16):
+            high = bool(word >> bit & 1) != (flip == (pair, bit))
+            lines.append(f"rec q_k{pair}_b{bit} {supply if high else 0.0}")
     return lines
 
 
@@ -34,13 +33,14 @@ class PowerTest(unittest.TestCase):
         self.assertAlmostEqual(figures["i_avg_ua"], 130.0, places=6)
         self.assertAlmostEqual(figures["i_code7_ua"], 115.0, places=6)
 
-    def test_second_phase_reads_the_inverse(self):
-        self.assertEqual(power_post.expected(1, 0), 0xAAAA)
-        self.assertEqual(power_post.expected(0, 1), 0xAAAA)
+    def test_every_read_flips_q(self):
+        for pair in range(1, power_post.PAIRS):
+            self.assertEqual(power_post.expected(pair) ^ power_post.expected(pair - 1), 0xFFFF)
+        self.assertEqual(power_post.expected(0), 0xAAAA)
 
     def test_one_wrong_bit_in_either_phase(self):
-        self.assertEqual(power_post.compute(records.parse(log(flip=(0, 3, 7))))["read_errors"], 1)
-        self.assertEqual(power_post.compute(records.parse(log(flip=(1, 3, 0))))["read_errors"], 1)
+        self.assertEqual(power_post.compute(records.parse(log(flip=(3, 7))))["read_errors"], 1)
+        self.assertEqual(power_post.compute(records.parse(log(flip=(11, 0))))["read_errors"], 1)
 
     def test_reversed_current_fails(self):
         with self.assertRaises(records.RecordError):
@@ -55,7 +55,7 @@ class PowerTest(unittest.TestCase):
             power_post.compute(records.parse(log(stopped=0)))
 
     def test_missing_bit_fails(self):
-        lines = [line for line in log() if not line.startswith("rec q_p1_r3_b15 ")]
+        lines = [line for line in log() if not line.startswith("rec q_k11_b15 ")]
         with self.assertRaises(records.RecordError):
             power_post.compute(records.parse(lines))
 

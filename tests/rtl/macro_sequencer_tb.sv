@@ -7,7 +7,8 @@ module macro_sequencer_tb;
     localparam int CASES = 12;
     localparam int LAST_EDGE = 72;
     localparam int NONE = 8;
-    localparam int SUPPLY_STEPS = 8;
+    localparam int SUPPLY_LAST_STEP = 24;  // a write to row 2, then twelve write and read pairs
+    localparam int SUPPLY_CODE7_STEP = 17;
 
     // CASES
     // The schedule's step 0 is on edge 7 + 2 * THRESHOLD once the search is done, and on
@@ -18,7 +19,7 @@ module macro_sequencer_tb;
         NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN, NO_FAULT
     };
     localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 33, 10, 55, 52, 0, 0, 0, 0, 0};
-    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 8};
+    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 12};
     localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3, 3};
     localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0};
     localparam int FIRST_EDGES [CASES] = '{11, 7, 19, 11, 11, 11, 11, 21, 21, 11, 11, 11};
@@ -46,6 +47,8 @@ module macro_sequencer_tb;
         logic [2:0] trim, fuse_code;
         logic [4:0] good_reads;
         int violations;
+        logic [15:0] written [16];  // what the sequencer has written to each row
+        logic [15:0] last_read;
 
         macro_sequencer #(.SUPPLY_RUN(SUPPLY_RUNS[i])) sequencer (
             .clk(clk),
@@ -99,12 +102,17 @@ module macro_sequencer_tb;
             end
         endtask
 
-        initial errors[i] = 0;
+        initial begin
+            errors[i] = 0;
+            for (int row = 0; row < 16; row++)
+                written[row] = 16'h0000;
+        end
 
         // PIN CHECK
         always @(posedge clk) begin
             int e;
             int step;
+            logic [15:0] kept;
 
             e = edge_index;
             step = e - FIRST_EDGES[i];
@@ -113,15 +121,23 @@ module macro_sequencer_tb;
             expect_value("both0", int'(both0), 0);
             expect_value("tie1", int'(tie1), 1);
             expect_value("started", int'(started), int'(step >= 1));
-            expect_value("finished", int'(finished), int'(step >= (SUPPLY_RUNS[i] ? 2 * SUPPLY_STEPS : 45) + 1));
+            expect_value("finished", int'(finished), int'(step >= (SUPPLY_RUNS[i] ? SUPPLY_LAST_STEP + 1 : 45) + 1));
             if (SUPPLY_RUNS[i]) begin
                 expect_value("both1", int'(both1), 1);
-                if (e < 2 || step >= 2 * SUPPLY_STEPS)
+                if (e < 2 || step > SUPPLY_LAST_STEP)
                     expect_value("ce", int'(ce), 0);
-                if (step >= 0 && step < 2 * SUPPLY_STEPS) begin
+                if (step == 0) begin
                     expect_value("ce", int'(ce), 1);
-                    expect_value("we", int'(we), int'(step % 2 == 0));
-                    expect_value("address", int'(a), (step % SUPPLY_STEPS) / 2);
+                    expect_value("we", int'(we), 1);
+                    expect_value("address", int'(a), 2);
+                end
+                if (step >= 1 && step <= SUPPLY_LAST_STEP) begin
+                    expect_value("ce", int'(ce), 1);
+                    expect_value("we", int'(we), int'(step % 2 == 1));
+                    expect_value("address", int'(a), (step - 1) / 2 % 3);
+                    // each write flips its whole row and each read all of Q
+                    kept = we ? d ~^ written[a] : written[a] ~^ last_read;
+                    expect_value(we ? "bits kept by the write" : "bits kept on Q", int'(kept), 0);
                 end
             end else begin
                 expect_value("both1", int'(both1), int'(step <= 36));
@@ -130,7 +146,7 @@ module macro_sequencer_tb;
             end
             if (step >= 0) begin
                 expect_value("mr", int'(mr), 0);
-                expect_value("trim", int'(trim), SUPPLY_RUNS[i] && step >= SUPPLY_STEPS ? 7 : FUSE_CODES[i]);
+                expect_value("trim", int'(trim), SUPPLY_RUNS[i] && step >= SUPPLY_CODE7_STEP ? 7 : FUSE_CODES[i]);
                 expect_value("done", int'(done), int'(!FAILS[i]));
                 expect_value("fail", int'(fail), int'(FAILS[i]));
                 expect_value("fuse_code", int'(fuse_code), FUSE_CODES[i]);
@@ -141,6 +157,11 @@ module macro_sequencer_tb;
                 expect_value("good_reads", int'(good_reads), GOOD_READS[i]);
                 expect_value("mode violations", violations, 0);
             end
+
+            if (ce && we)
+                written[a] = d;
+            else if (ce && !pd)
+                last_read = written[a];
         end
     end
 
