@@ -40,7 +40,7 @@ xcontrol clk ce low low low low low
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + trimq0 trimq1 trimq2 weq preb wlen wen sae mrs start vddp 0 control
-xchain start trimq0 trimq1 trimq2 wloff saep vddp 0 delay_chain
+xchain start weq trimq0 trimq1 trimq2 wloff saep vddp 0 delay_chain
 xdecoder aq0 aq1 aq2 aq3 wlen low low clamp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vddp 0 decoder

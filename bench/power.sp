@@ -25,8 +25,8 @@ save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 * SOLVER PHASES
 * The power-down and the wake before edge 2 run at the default trtol of 7, the search and the
 * supply steps at the trtol of 1 that ngspice sets with a cosimulation in the circuit. Between
-* accesses the step may grow to 1 ns. With that and the shorter schedule the current at tt went
-* from 248.58 to 248.45 uA, and at code 7 from 270.1 to 270.14 uA.
+* accesses the step may grow to 1 ns. Against a run at reltol 1e-3 without bypass, with a 20 ps
+* step limit, the deck read 0.3 to 0.7 uA high at tt.
 set xtrtol=7
 stop when time > 45n
 tran 0.2n 1000n 0 1n

@@ -4,146 +4,94 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -500 900 0 0 {name=p1 lab=SO}
-C {devices/ipin.sym} -500 0 0 0 {name=p2 lab=SOB}
-C {devices/opin.sym} 1300 1160 0 0 {name=p3 lab=Q}
-C {devices/iopin.sym} -500 -400 0 1 {name=p4 lab=VDDP}
-C {devices/iopin.sym} -500 -360 0 1 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -300 -90 0 0 {name=MPset L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} -300 90 0 0 {name=MNset L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 -140 0 1 {name=l2 lab=VDDP}
-C {devices/lab_pin.sym} -280 160 0 1 {name=l3 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} -300 810 0 0 {name=MPclr L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} -300 990 0 0 {name=MNclr L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 760 0 1 {name=l6 lab=VDDP}
-C {devices/lab_pin.sym} -280 1060 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 0 0 0 {name=MPlba L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 120 0 0 {name=MPlbb L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 320 0 0 {name=MNlba L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 240 320 0 0 {name=MNlbb L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -50 0 1 {name=l12 lab=VDDP}
-C {devices/lab_pin.sym} 20 390 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} 260 390 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 900 0 0 {name=MPlqa L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 380 1020 0 0 {name=MPlqb L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 1220 0 0 {name=MNlqa L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 240 1220 0 0 {name=MNlqb L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 400 850 0 1 {name=l19 lab=VDDP}
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l20 lab=VSS}
-C {devices/lab_pin.sym} 260 1290 0 1 {name=l21 lab=VSS}
-C {devices/lab_wire.sym} 520 1160 0 0 {name=n22 sig_type=std_logic lab=held}
-C {devices/lab_wire.sym} 520 260 0 0 {name=n23 sig_type=std_logic lab=heldb}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 1070 0 0 {name=MPd1 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 1250 0 0 {name=MNd1 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1020 0 1 {name=l26 lab=VDDP}
-C {devices/lab_pin.sym} 820 1320 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 1070 0 0 {name=MPd2 L=0.15 W=3.36 nf=2 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.9744 ps=7.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 1250 0 0 {name=MNd2 L=0.15 W=1.68 nf=2 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.4872 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1020 0 1 {name=l30 lab=VDDP}
-C {devices/lab_pin.sym} 1120 1320 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} -420 -400 0 1 {name=l32 lab=VDDP}
-C {devices/lab_pin.sym} -420 -360 0 1 {name=l33 lab=VSS}
-N -280 -120 -280 -140 {}
-N -280 120 -280 160 {}
-N -280 -60 -280 0 {}
-N -280 0 -280 60 {}
-N -320 -90 -340 -90 {}
-N -340 -90 -340 0 {}
-N -340 0 -340 90 {}
-N -340 90 -320 90 {}
-N -280 780 -280 760 {}
-N -280 1020 -280 1060 {}
-N -280 840 -280 900 {}
-N -280 900 -280 960 {}
-N -320 810 -340 810 {}
-N -340 810 -340 900 {}
-N -340 900 -340 990 {}
-N -340 990 -320 990 {}
-N 400 -30 400 -50 {}
-N 400 30 400 90 {}
-N 20 350 20 390 {}
-N 260 350 260 390 {}
-N 20 290 20 260 {}
-N 260 290 260 260 {}
-N 20 260 260 260 {}
-N 260 260 400 260 {}
-N 400 260 400 150 {}
-N -20 320 -40 320 {}
-N -40 320 -40 0 {}
-N -40 0 360 0 {}
-N 220 320 200 320 {}
-N 200 320 200 120 {}
-N 200 120 360 120 {}
-N 400 870 400 850 {}
-N 400 930 400 990 {}
-N 20 1250 20 1290 {}
-N 260 1250 260 1290 {}
-N 20 1190 20 1160 {}
-N 260 1190 260 1160 {}
-N 20 1160 260 1160 {}
-N 260 1160 400 1160 {}
-N 400 1160 400 1050 {}
-N -20 1220 -40 1220 {}
-N -40 1220 -40 900 {}
-N -40 900 360 900 {}
-N 220 1220 200 1220 {}
-N 200 1220 200 1020 {}
-N 200 1020 300 1020 {}
-N 300 1020 360 1020 {}
-N -280 0 -40 0 {}
-N -280 900 -40 900 {}
-N 400 1160 520 1160 {}
-N 520 1160 640 1160 {}
-N 640 1160 640 700 {}
-N 640 700 200 700 {}
-N 200 700 200 320 {}
-N 400 260 520 260 {}
-N 520 260 560 260 {}
-N 560 260 560 640 {}
-N 560 640 300 640 {}
-N 300 640 300 1020 {}
-N 820 1040 820 1020 {}
-N 820 1280 820 1320 {}
-N 820 1100 820 1160 {}
-N 820 1160 820 1220 {}
-N 780 1070 760 1070 {}
-N 760 1070 760 1160 {}
-N 760 1160 760 1250 {}
-N 760 1250 780 1250 {}
-N 1120 1040 1120 1020 {}
-N 1120 1280 1120 1320 {}
-N 1120 1100 1120 1160 {}
-N 1120 1160 1120 1220 {}
-N 1080 1070 1060 1070 {}
-N 1060 1070 1060 1160 {}
-N 1060 1160 1060 1250 {}
-N 1060 1250 1080 1250 {}
-N 640 1160 760 1160 {}
-N 820 1160 1060 1160 {}
-N -500 900 -340 900 {}
-N -500 0 -340 0 {}
-N 1120 1160 1300 1160 {}
-N -500 -400 -420 -400 {}
-N -500 -360 -420 -360 {}
-T {weak, sets the
-low threshold} -270 -62 0 0 0.2 0.2 {}
-T {low threshold: ignores
-the latch's common dip} -270 118 0 0 0.2 0.2 {}
-T {weak, sets the
-low threshold} -270 838 0 0 0.2 0.2 {}
-T {low threshold: ignores
-the latch's common dip} -270 1018 0 0 0.2 0.2 {}
-T {stack of two} 410 28 0 0 0.2 0.2 {}
-T {stack of two} 410 148 0 0 0.2 0.2 {}
-T {latch} 30 348 0 0 0.2 0.2 {}
-T {latch} 270 348 0 0 0.2 0.2 {}
-T {stack of two} 410 928 0 0 0.2 0.2 {}
-T {stack of two} 410 1048 0 0 0.2 0.2 {}
-T {latch} 30 1248 0 0 0.2 0.2 {}
-T {latch} 270 1248 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 460 0 0 {name=p1 lab=SO}
+C {devices/ipin.sym} -200 -100 0 0 {name=p2 lab=SOB}
+C {devices/opin.sym} 800 540 0 0 {name=p3 lab=Q}
+C {devices/iopin.sym} -200 -360 0 1 {name=p4 lab=VDDP}
+C {devices/iopin.sym} -200 -320 0 1 {name=p5 lab=VSS}
+C {devices/lab_pin.sym} -120 -360 0 1 {name=l1 lab=VDDP}
+C {devices/lab_pin.sym} -120 -320 0 1 {name=l2 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -100 0 0 {name=MPset L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 240 -100 0 1 {name=MPheld L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 30 0 0 {name=MNset L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 140 120 0 1 {name=MNheld L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l3 lab=VDDP}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l4 lab=VDDP}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l5 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 460 0 0 {name=MPclr L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 240 460 0 1 {name=MPheldb L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 590 0 0 {name=MNclr L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 140 680 0 1 {name=MNheldb L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l6 lab=VDDP}
+C {devices/lab_pin.sym} 220 410 0 1 {name=l7 lab=VDDP}
+C {devices/lab_pin.sym} 120 730 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 490 0 0 {name=MPq L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 590 0 0 {name=MNq L=0.15 W=0.84 nf=1 mult=1 body=VSS ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 440 0 1 {name=l9 lab=VDDP}
+C {devices/lab_pin.sym} 620 640 0 1 {name=l10 lab=VSS}
+C {devices/lab_wire.sym} 300 -20 0 0 {name=n1 sig_type=std_logic lab=held}
+C {devices/lab_wire.sym} 500 540 0 0 {name=n2 sig_type=std_logic lab=heldb}
+N -200 -100 -60 -100 {}
+N -60 -100 -20 -100 {}
+N -60 -100 -60 30 {}
+N -60 30 80 30 {}
+N 20 -130 20 -150 {}
+N 220 -130 220 -150 {}
+N 20 -70 20 -20 {}
+N 220 -70 220 -20 {}
+N 20 -20 120 -20 {}
+N 120 -20 220 -20 {}
+N 120 -20 120 0 {}
+N 120 60 120 90 {}
+N 120 150 120 170 {}
+N -200 460 -60 460 {}
+N -60 460 -20 460 {}
+N -60 460 -60 590 {}
+N -60 590 80 590 {}
+N 20 430 20 410 {}
+N 220 430 220 410 {}
+N 20 490 20 540 {}
+N 220 490 220 540 {}
+N 20 540 120 540 {}
+N 120 540 220 540 {}
+N 120 540 120 560 {}
+N 120 620 120 650 {}
+N 120 710 120 730 {}
+N 220 -20 340 -20 {}
+N 340 -20 340 460 {}
+N 340 460 260 460 {}
+N 340 460 340 680 {}
+N 340 680 160 680 {}
+N 220 540 420 540 {}
+N 420 540 420 120 {}
+N 420 120 160 120 {}
+N 420 120 420 -100 {}
+N 420 -100 260 -100 {}
+N 420 540 560 540 {}
+N 560 490 560 540 {}
+N 560 540 560 590 {}
+N 560 490 580 490 {}
+N 560 590 580 590 {}
+N 620 460 620 440 {}
+N 620 620 620 640 {}
+N 620 520 620 540 {}
+N 620 540 620 560 {}
+N 620 540 800 540 {}
+T {weak: trip point under
+the sense outputs' common dip} -220 -170 0 0 0.2 0.2 {}
+T {keeper, no contention} 260 -170 0 0 0.2 0.2 {}
+T {stack of two, twice
+MPset: low trip point} 150 10 0 0 0.2 0.2 {}
+T {matches MNset} 170 130 0 0 0.2 0.2 {}
+T {weak: trip point under
+the sense outputs' common dip} -220 390 0 0 0.2 0.2 {}
+T {keeper, no contention} 260 390 0 0 0.2 0.2 {}
+T {stack of two, twice
+MPclr: low trip point} 150 570 0 0 0.2 0.2 {}
+T {matches MNclr} 170 690 0 0 0.2 0.2 {}
+T {20 fF pin load} 650 470 0 0 0.2 0.2 {}
+T {half of MPq} 650 600 0 0 0.2 0.2 {}
+T {held = nand(SOB, heldb)} -200 -250 0 0 0.25 0.25 {}
+T {heldb = nand(SO, held), Q = not heldb} -200 310 0 0 0.25 0.25 {}
 T {The latch nodes are held and heldb, never q:
-SPICE names are case-blind and Q is the port.} 700 400 0 0 0.2 0.2 {}
-T {matches the pull-down} 830 1098 0 0 0.2 0.2 {}
-T {isolates the latch} 830 1278 0 0 0.2 0.2 {}
-T {matches the pull-down} 1130 1098 0 0 0.2 0.2 {}
-T {20 fF pin load} 1130 1278 0 0 0.2 0.2 {}
+SPICE names are case-blind and Q is the port.} 460 200 0 0 0.2 0.2 {}

@@ -250,3 +250,9 @@ held for the plan, with the fix that the design carries and the test or run that
        are at least three times each run's longest in that CI run.
      - run times of every bench in the CI log (README, CPU time); Design failures, "CI past its limit
        on a slower machine" and "Macro bench at trtol 1 without saying so".
+   * - R34
+     - Runs of the landed design with writes flipping every cell and reads flipping all of Q drew
+       259 uA at tt.
+     - medium
+     - NAND output latch with one driver; the delay chain idles on writes.
+     - power bench, row supply_current.

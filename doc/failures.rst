@@ -93,6 +93,45 @@ no read wrong; 249.4 uA after the row-select change in "Block-select margin unde
 row is met by 0.6 uA, less than the 3 uA between the two windows of the same design: the figure
 depends on which rows and words the window holds, and the margin is within that spread.
 
+Supply current with every bit changing
+--------------------------------------
+
+The supply run wrote rows 0 to 3 with the words that the trim search had left in rows 0 and 1, so
+half of its writes changed no cell, and it averaged four write and read pairs (248.45 uA in the CI
+run of 24825b8). The specification's row names no data pattern. The run now writes row k mod 3 and
+reads it back, 0xAAAA and 0x5555 in turn, so that every write flips all sixteen cells of its row
+and every read flips all of Q, over eight pairs at the searched code. On the design as it was this
+gave 259.26 uA at code 2 and 275.30 uA at code 7, no read wrong (`signoff sim ... power --corner
+tt`).
+
+The deck's settings (reltol 2e-3, device bypass, a 1 ns step between accesses) were checked against
+the same run at reltol 1e-3, no bypass, a 20 ps step limit and trtol 1: 258.69 uA at code 2 and
+274.61 uA at code 7. The deck reads 0.3 to 0.7 uA high, and 252.56 against 252.23 uA after the
+first fix below.
+
+Copies of the run with each block's VDDP through a 0 V source of its own split the 259 uA into the
+output bits 18.1 uA, the control 58.5, the delay chain 21.2, the decoder 58.6, the array's VDDP
+97.8, and 4.9 from VDD and the header. The same schedule with one row and one word (after the first
+fix) drew 215.5 uA, so the changing words and rows cost 37.3 uA: the output bits 11.6 (7.2 of it
+the 20 fF pin loads), the control's data and address flip-flops 11.9, the array 5.7, the decoder
+4.6 and the cells on VDD 3.6. Two fixes, each a power run at tt:
+
+1. Each output bit had a NOR latch behind two input inverters, which switched on every read, and a
+   two-stage driver. It is now a NAND set-reset latch on SO and SOB with one inverter to Q, and
+   the sense outputs see the same gate width as before. The output bits fell from 18.1 to 11.6 uA,
+   the macro to 252.56 uA. In a copy of the model bench's column deck SAE to Q is 60 to 130 ps
+   shorter at the five corners. The NAND trips at 0.79 V at tt and 0.85 V at fs_hot (DC sweeps),
+   as the old input inverters did (0.78 and 0.84 V), below the common dip of both sense outputs
+   as the latch resolves (1.22 and 1.01 V).
+2. The delay chain ran on every access, though a write ends at the write timer and uses neither
+   WLOFF nor SAEP. Its input mux now selects VSS in a write cycle, so the chain stays idle: the
+   chain's current fell from 21.2 to 10.8 uA and the macro's to 242.9 uA. With the chain's small
+   inverter on the select complement, START's edge coupled into that node and made bit 0 slower:
+   code 0 gave a 34.3 mV split at tt instead of none (chain bench), and the model's split error
+   rose from 8.6 to 11.4%. The chain's 2 um driver now holds the node, and code 0 gives -1.2 mV,
+   against -2.1 mV with the select tied and -2.3 mV in the CI run of 24825b8, the other codes
+   within 5 mV.
+
 Trim steps outside the budget
 -----------------------------
 

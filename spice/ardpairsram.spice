@@ -17,7 +17,7 @@ xcontrol CLK CE WE A0 A1 A2 A3
 + trimq0 trimq1 trimq2 weq preb wlen wen sae mrs start vddp VSS control
 
 * SENSE TIMING
-xchain start trimq0 trimq1 trimq2 wloff saep vddp VSS delay_chain
+xchain start weq trimq0 trimq1 trimq2 wloff saep vddp VSS delay_chain
 
 * ROWS
 xdecoder aq0 aq1 aq2 aq3 wlen BOTH0 BOTH1 clamp

@@ -1,13 +1,17 @@
-.subckt delay_chain START TRIM0 TRIM1 TRIM2 WLOFF SAEP VDDP VSS
+.subckt delay_chain START WRITE TRIM0 TRIM1 TRIM2 WLOFF SAEP VDDP VSS
 
-* TRIM COMPLEMENTS
+* TRIM AND WRITE COMPLEMENTS
+* writeb is held by the 2 um driver: START's edge couples into it through the input mux, and with
+* the small inverter code 0's WLOFF came late enough to give a 34 mV split at tt.
+xwrite WRITE writeb VDDP VSS chain_driver
 xtrim0 TRIM0 trim0b VDDP VSS chain_inv
 xtrim1 TRIM1 trim1b VDDP VSS chain_inv
 xtrim2 TRIM2 trim2b VDDP VSS chain_inv
 
 * INPUT
-* a mux with its bypass selected, so bit 0 sees the same edges as the later bits
-xinput VSS START VSS VDDP start_buffered VDDP VSS chain_mux
+* A mux, so bit 0 sees the same edges as the later bits. A read takes START through its bypass;
+* a write selects VSS, so the chain stays idle, as nothing of a write waits for it.
+xinput VSS START WRITE writeb start_buffered VDDP VSS chain_mux
 
 * BIT 0
 xunit0 start_buffered delayed0 VDDP VSS chain_unit
