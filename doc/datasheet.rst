@@ -57,7 +57,7 @@ Pins
      - mode of block 0 (rows 0 to 7) and block 1 (rows 8 to 15), quasi-static
    * - PD
      - in
-     - power-down, sampled at the CLK rise; 1 turns the periphery off, 0 wakes it
+     - 1, sampled at the CLK rise, turns the periphery off; 0 wakes it at once
 
 Modes
 -----
@@ -116,11 +116,10 @@ Rules for the host
 - Power-down: the CLK rise that samples PD high carries no access and turns the header off within
   the cycle. The array keeps its data on VDD, and the word-line clamps and the control's reset hold
   while VDDP is down.
-- Wake: the CLK rise that samples PD low carries no access either. Within that cycle the header
-  brings VDDP up in two steps, the bitlines precharge, and the control leaves reset while CLK is
-  still high, so the next rise may carry any access. From PD's fall to the first valid Q takes at
-  most 30 ns. Q is undefined after a wake until the first read. A read or write on either sampling
-  edge is ignored.
+- Wake: PD low wakes the periphery at once, without CLK. An access may come on the first CLK rise
+  after a CLK-high phase that follows PD's fall; with PD driven from a register on CLK that is the
+  next rise. From PD's fall to the first valid Q takes at most 30 ns. Q is undefined after a wake
+  until the first read. A read or write on the rise that samples PD high is ignored.
 
 Trim search and fuse procedure
 ------------------------------
@@ -196,7 +195,8 @@ extracted load:
      - fs_hot
      - sf_cold
      - source
-   * - column_highspeed_ratio
+   * - column_highspeed_ratio (time from the selected word line's 50% rise to a 100 mV bitline
+       split, high-speed over normal mode)
      - at most 0.65
      -
      - 0.572893
@@ -274,7 +274,7 @@ The macro:
      - 223.34
      - 396.51
      - schematic, extracted column
-   * - highspeed_ratio
+   * - highspeed_ratio (the same ratio in the whole macro)
      - at most 0.65
      -
      - 0.572893

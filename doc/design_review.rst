@@ -256,3 +256,9 @@ held for the plan, with the fix that the design carries and the test or run that
      - medium
      - NAND output latch with one driver; the delay chain idles on writes.
      - power bench, row supply_current.
+   * - R35
+     - The datasheet had the host skip the rise after PD's fall, which puts the first read past
+       30 ns, and gave highspeed_ratio no time origin.
+     - low
+     - Wake rule and PD pin follow the circuit; the ratio's origin stated.
+     - wake bench (wake); bitline bench (highspeed_ratio).

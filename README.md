@@ -45,6 +45,9 @@ fifteen columns' extracted load:
 | column_wordline_edge | <= 40 | ps | 30.01 | 38.54 | 29.39 | 37.13 | 36.81 | layout | extracted |
 | column_pair_skew | <= 5 | ps | 0.03 | 0.04 | 0.03 | 0.03 | 0.03 | layout | extracted |
 
+column_highspeed_ratio and highspeed_ratio are the time from the selected word line's 50% rise to a
+100 mV bitline split, high-speed over normal mode.
+
 The macro (`signoff/ardpairsram.toml`):
 
 | row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | netlist (signoff) | column |
