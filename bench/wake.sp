@@ -1,7 +1,10 @@
 ardpairsram wake-up from power-down to the first correct read
 * Edge k of CLK is at 10 ns + 20 ns * k. The macro starts powered down with VDDP collapsed and the array
 * holding the checker pattern, at TRIM = 7. PD comes from a host flip-flop on CLK, so it falls just after edge 0, and
-* edge 1 reads retained row 5. Edge 2 writes row 6, edges 3..5 read rows 6, 8 and 13.
+* edge 1 reads retained row 5. Edge 2 writes row 7, edges 3..5 read rows 7, 9 and 12.
+* Q comes up from a wake in no set state, and the first read is timed by the bits that it changes:
+* with D at row 5's word, Q came up as that word at fs_hot and the read changed no bit. D holds the
+* inverse.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -25,14 +28,14 @@ vpd pdd0 0 pwl(0 0 1n 0)
 vpdset pdset0 0 pwl(0 0 2n 0 2.1n {vdd})
 vce ce0 0 pwl(0 0 10.3n 0 10.4n {vdd} 110.3n {vdd} 110.4n 0)
 vwe we0 0 pwl(0 0 30.3n 0 30.4n {vdd} 50.3n {vdd} 50.4n 0)
-* rows 5, 6, 6, 8, 13 at edges 1..5
-va0 a00 0 pwl(0 0 10.3n 0 10.4n {vdd} 30.3n {vdd} 30.4n 0 90.3n 0 90.4n {vdd})
+* rows 5, 7, 7, 9, 12 at edges 1..5
+va0 a00 0 pwl(0 0 10.3n 0 10.4n {vdd} 90.3n {vdd} 90.4n 0)
 va1 a10 0 pwl(0 0 30.3n 0 30.4n {vdd} 70.3n {vdd} 70.4n 0)
 va2 a20 0 pwl(0 0 10.3n 0 10.4n {vdd} 70.3n {vdd} 70.4n 0 90.3n 0 90.4n {vdd})
 va3 a30 0 pwl(0 0 70.3n 0 70.4n {vdd})
-* row 6 is written with 0xAAAA
-vdodd dodd0 0 {vdd}
-vdeven deven0 0 0
+* row 7 is written with 0x5555
+vdodd dodd0 0 0
+vdeven deven0 0 {vdd}
 xbclk clk0 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 xbpdset pdset0 0 0 vdd vdd pdset sky130_fd_sc_hd__buf_2
 xfpd clk pdd0 pdset 0 0 vdd vdd pd sky130_fd_sc_hd__dfstp_1
@@ -90,7 +93,8 @@ meas tran t_edge2 when v(clk)=$&half rise=3
 echo "rec t_edge2 $&t_edge2"
 
 * LAST Q CROSSING BEFORE THE FIRST READ IS SAMPLED
-* A failed meas leaves -1, meaning the bit did not move after PD fell.
+* A failed meas leaves -1, meaning the bit did not move after PD fell. A last crossing before edge
+* 1 is the bit coming up, not the read.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_q = -1
   meas tran t_q when v(q$b)=$&half cross=last from=$&t_pd to=$&t_edge2

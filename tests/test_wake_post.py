@@ -36,14 +36,24 @@ class WakeTest(unittest.TestCase):
         self.assertGreater(figures["t_wake_ns"], 30)
 
     def test_later_error_counted(self):
-        self.assertEqual(wake_post.compute(records.parse(log({}, flip=(4, 0))))["later_errors"], 1)
+        self.assertEqual(wake_post.compute(records.parse(log({2: 32e-9}, flip=(4, 0))))["later_errors"], 1)
+
+    def test_bits_that_came_up_right_are_not_the_read(self):
+        figures = wake_post.compute(records.parse(log({2: 13.8e-9, 5: 33.0e-9})))
+        self.assertAlmostEqual(figures["t_wake_ns"], 22.6, places=6)
+
+    def test_read_that_changes_no_bit_fails(self):
+        with self.assertRaises(records.RecordError):
+            wake_post.compute(records.parse(log({1: 13.8e-9, 3: 13.8e-9})))
+        with self.assertRaises(records.RecordError):
+            wake_post.compute(records.parse(log({})))
 
     def test_crossing_outside_window_fails(self):
         with self.assertRaises(records.RecordError):
             wake_post.compute(records.parse(log({3: 60e-9})))
 
     def test_missing_sample_fails(self):
-        lines = [line for line in log({}) if not line.startswith("rec q_e5_b3 ")]
+        lines = [line for line in log({2: 32e-9}) if not line.startswith("rec q_e5_b3 ")]
         with self.assertRaises(records.RecordError):
             wake_post.compute(records.parse(lines))
 
