@@ -132,6 +132,17 @@ the 20 fF pin loads), the control's data and address flip-flops 11.9, the array 
    against -2.1 mV with the select tied and -2.3 mV in the CI run of 24825b8, the other codes
    within 5 mV.
 
+Wake time taken from Q's power-up
+---------------------------------
+
+In the CI run of 229edf2, with the NAND output latch, the wake bench gave 3.31 ns at fs_hot. Q came
+up from the wake as 0xAAAA, the word of row 5 that the first read returns, and the bench took the
+last crossing of each bit after PD's fall, which was the bits coming up at 13.8 ns. Fix: only
+crossings after the read's edge count, and the bench fails when the read changes no bit. The host
+also drives D with the inverse of row 5's word, as Q at fs_hot then came up as 0x0000; edge 2 writes
+row 7 and edges 3 to 5 read rows 7, 9 and 12. The wake is now 22.0 to 24.1 ns over the five corners
+(`signoff sim ... wake`, one run a corner).
+
 Trim steps outside the budget
 -----------------------------
 
