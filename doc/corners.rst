@@ -66,7 +66,10 @@ capacitor on metal3, eight MIM loads a bitline, three starving legs a chain unit
 ``make crossings SIGNOFF_JOBS=2``, that is ``signoff run crossings/crossings.toml -j 2``, started
 on 2026-12-24 at 15:57 UTC, whose spec check took 1568 s. The row-select inverter was enlarged
 after it. These benches set the address well before the word line's enable, so the change is not
-expected to move their figures; they were not rerun. Bold figures miss their row.
+expected to move their figures; they were not rerun. The chain and powerup rows are from later runs
+of the tree of 229edf2, with the NAND output latch and the chain idle on writes (``signoff sim
+crossings/crossings.toml chain`` and ``powerup``, one run a corner, 2026-12-25). Bold figures miss
+their row.
 
 .. list-table::
    :header-rows: 1
@@ -123,30 +126,30 @@ expected to move their figures; they were not rerun. Bold figures miss their row
    * - trim_code0
      - at most 60
      - mV
-     - -2.0
-     - -2.2
-     - **169.0**
      - -2.1
+     - -2.1
+     - **182.6**
+     - -2.2
    * - trim_step_min
      - at least 80
      - mV
-     - 102.4
-     - 95.8
-     - 103.4
-     - 109.8
+     - 96.5
+     - 97.2
+     - 121.6
+     - 110.0
    * - trim_step_max
      - at most 150
      - mV
+     - **164.6**
      - **162.3**
-     - **161.8**
-     - **152.2**
-     - **176.0**
+     - 148.5
+     - **176.2**
    * - wordline_off_at_sae
      - at most 300
      - mV
-     - 0.59
-     - 0.21
-     - 0.12
+     - 0.60
+     - 0.17
+     - 0.17
      - 0.76
    * - powerup_first_read
      - 0
@@ -159,10 +162,11 @@ expected to move their figures; they were not rerun. Bold figures miss their row
 Four rows miss. Each stays in the crossing configuration and is listed in signoff/pending with
 these figures. trim_code0 and trim_step_max miss at the locked corners too (Design failures, "Trim
 steps outside the budget"): with three legs a unit the steps are larger everywhere, and the
-smallest step now holds at every crossing (95.8 mV at ss_hot_1v62). The word-line edge at
-ss_hot_1v62 is 1.3 ps over: with the drawn column's word-line wire it is 41.3 ps there, against
-36.6 ps on the schematic with the estimated loads, and 37.0 ps at fs_hot, the slowest locked corner
-(bitline bench, one run a corner). The margin-read offset is treated below.
+smallest step now holds at every crossing (96.5 mV at ff_hot_1v62). On the tree before the output
+latch and chain changes (05adac7) the same chain run at ss_cold_low_rc gave 179.8 mV at code 0 and
+a largest step of 144.9 mV. The word-line edge at ss_hot_1v62 is 1.3 ps over: with the drawn
+column's word-line wire it is 41.3 ps there, against 36.6 ps on the schematic with the estimated
+loads, and 37.0 ps at fs_hot, the slowest locked corner (bitline bench, one run a corner). The margin-read offset is treated below.
 
 An earlier run of the schematic at commit 64dc2fc (six legs, the estimated wire loads) had the
 smallest step at 70.6 mV at ss_hot_1v62; the two sections that follow come from it.
