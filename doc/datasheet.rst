@@ -162,14 +162,14 @@ offsets, and the control, delay chain and decoder at the macro's 20 ns cycle, wi
 columns' load taken from the extraction, for the decode delay, the word-line width of each code and
 the delay to SAE. It then runs the trim search around the model to settle a code, and reads the
 whole macro at that code. Two rows compare the model with that read: model_agreement (the access)
-and model_split_error (the far column's split at SAE). In the CI run of 24825b8 they gave 1.2 to
-2.2% and 7.6 to 9.7% over the five corners, the model's split higher than the transistors' at every
-corner. The figure tables below are from the earlier run that they name.
+and model_split_error (the far column's split at SAE). In the CI run of the figure tables below
+they gave 0.1 to 2.3% and 8.1 to 9.6% over the five corners, the model's split higher than the
+transistors' at every corner.
 
 Figures
 -------
 
-Every figure below is from one run, ``.ci/run`` on a clean clone of commit d810dd0 (2026-12-24),
+Every figure below is from one run, ``.ci/run`` on a clean clone of commit ca6d7b7 (2026-12-25),
 typed out from signoff's ``values.csv`` by ``bench/results_table.py``. Each cell is the worst value
 at that corner, or the range where a row has two bounds. The corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistance and capacitance), ff_hot (1.98 V, 125 C, low), fs_hot (1.62 V, 125 C)
@@ -178,7 +178,9 @@ extracted column" is a transistor-level run in which every block is its schemati
 its extraction from the drawn layout (capacitance only). The model rows come from the real-number
 model, whose figures come from block runs at that corner. The dependable rows are the worst of 40
 mismatch samples at tt, 125 C and 1.62 V, and write_margin and read_upsets_fs_hot count errors over
-40 samples at their corners.
+40 samples at their corners. supply_current is the mean VDD current over eight write and read pairs
+at the searched code, in which every write flips all sixteen cells of its row and every read flips
+every bit of Q, with 20 fF on each Q and the host's buffers on a supply of their own.
 
 The column alone, its word lines from the decoder's schematics and the other fifteen columns'
 extracted load:
@@ -199,25 +201,25 @@ extracted load:
        split, high-speed over normal mode)
      - at most 0.65
      -
-     - 0.572893
-     - 0.564646
-     - 0.582818
+     - 0.572827
+     - 0.564569
+     - 0.582646
      - 0.550904
-     - 0.590307
+     - 0.590328
      - extracted column alone
    * - column_wordline_edge
      - at most 40
      - ps
-     - 29.68
-     - 38.3
-     - 29.07
-     - 37
-     - 36.59
+     - 30.01
+     - 38.54
+     - 29.39
+     - 37.13
+     - 36.81
      - extracted column alone
    * - column_pair_skew
      - at most 5
      - ps
-     - 0.02
+     - 0.03
      - 0.04
      - 0.03
      - 0.03
@@ -259,34 +261,34 @@ The macro:
    * - read_access
      - at most 6
      - ns
-     - 2.238
-     - 3.254
-     - 1.752
-     - 2.912
-     - 2.735
+     - 2.132
+     - 3.082
+     - 1.679
+     - 2.764
+     - 2.629
      - schematic, extracted column
    * - bitline_split
      - at least 100
      - mV
-     - 359.25
-     - 278.3
-     - 320.05
-     - 223.34
-     - 396.51
+     - 358.72
+     - 279.55
+     - 323.81
+     - 225.21
+     - 402.59
      - schematic, extracted column
    * - highspeed_ratio (the same ratio in the whole macro)
      - at most 0.65
      -
      - 0.572893
-     - 0.564757
-     - 0.582818
-     - 0.550904
-     - 0.590768
+     - 0.564811
+     - 0.583112
+     - 0.550933
+     - 0.590857
      - schematic, extracted column
    * - dependable_ratio
      - at most 0.7
      -
-     - 0.630076
+     - 0.630081
      -
      -
      -
@@ -304,25 +306,25 @@ The macro:
    * - wake
      - at most 30
      - ns
-     - 22.7564
-     - 24.14
-     - 22.1004
-     - 23.4668
-     - 23.3795
+     - 22.6456
+     - 24.0668
+     - 22.0181
+     - 23.3444
+     - 23.3616
      - schematic, extracted column
    * - retention_current
      - at most 15
      - uA
      -
      -
-     - 1.5856
+     - 1.58564
      -
      -
      - schematic, extracted column
    * - supply_current
      - at most 250
      - uA
-     - 248.579
+     - 242.674
      -
      -
      -
@@ -331,30 +333,39 @@ The macro:
    * - margin_offset
      - at least 60 and at most 90
      - mV
-     - 76.333
-     - 74.899
-     - 72.61
-     - 63.862
-     - 68.182
+     - 76.274
+     - 74.168
+     - 72.39
+     - 63.53
+     - 68.1
      - schematic, extracted column
    * - model_agreement
      - at most 15
      - %
-     - 2.82926
-     - 3.94717
-     - 2.83984
-     - 3.17253
-     - 4.3232
+     - 1.04902
+     - 1.28783
+     - 1.2314
+     - 0.134019
+     - 2.30122
      - model against a whole-macro read
    * - model_read_access
      - at most 6
      - ns
-     - 2.1706
-     - 3.1197
-     - 1.7004
-     - 2.814
-     - 2.6181
+     - 2.1082
+     - 3.0361
+     - 1.6539
+     - 2.7571
+     - 2.5592
      - model, from block runs
+   * - model_split_error
+     - at most 15
+     - %
+     - 8.99992
+     - 9.07213
+     - 8.93388
+     - 8.0948
+     - 9.61234
+     - model against a whole-macro read
    * - trim_bench
      - at most 0
      -
@@ -367,7 +378,7 @@ The macro:
    * - trim_cases
      - at least 9
      -
-     - 13
+     - 9
      -
      -
      -
@@ -466,65 +477,65 @@ The macro:
    * - wordline_edge
      - at most 40
      - ps
-     - 29.74
-     - 38.3
-     - 29.07
-     - 37.02
-     - 36.62
+     - 30.02
+     - 38.38
+     - 29.54
+     - 37.18
+     - 36.87
      - schematic, extracted column
    * - pair_skew
      - at most 5
      - ps
-     - 0.02
+     - 0.03
      - 0.04
      - 0.03
      - 0.03
-     - 0.03
+     - 0.04
      - schematic, extracted column
    * - trim_code0
      - at most 60
      - mV
-     - -2.35904
-     - 136.28
-     - -2.40904
-     - -1.86754
-     - 215.351
+     - -1.17475
+     - 143.988
+     - -2.43914
+     - -1.8556
+     - 219.079
      - schematic, extracted column
    * - trim_step_min
      - at least 80
      - mV
-     - 115.52
-     - 101.166
-     - 121.329
-     - 86.176
-     - 107.45
+     - 112.25
+     - 96.301
+     - 116.808
+     - 87.731
+     - 106.78
      - schematic, extracted column
    * - trim_step_max
      - at most 150
      - mV
-     - 235.056
-     - 135.004
-     - 199.444
-     - 134.662
-     - 168.066
+     - 235.028
+     - 133.788
+     - 199.581
+     - 135.213
+     - 165.081
      - schematic, extracted column
    * - wordline_off_at_sae
      - at most 300
      - mV
-     - 0.170392
-     - 0.183523
-     - 0.608279
-     - 0.418616
-     - 0.162531
+     - 0.166516
+     - 0.167781
+     - 0.643811
+     - 0.262045
+     - 0.147263
      - schematic, extracted column
    * - block_select_margin
      - at least 100
      - ps
-     - 468
-     - 675
+     - 459
+     - 661
      - 370
-     - 663
-     - 528
+     - 659
+     - 518
      - schematic, extracted column
    * - write_margin
      - at most 0
@@ -572,10 +583,10 @@ The macro:
      - 0
      - whole-macro read
 
-Two rows are unmet: trim_code0 (code 0 leaves 136 mV at ss_cold and 215 mV at sf_cold, against
+Two rows are unmet: trim_code0 (code 0 leaves 144 mV at ss_cold and 219 mV at sf_cold, against
 60 mV) and trim_step_max (the first step, up to 235 mV at tt, against 150 mV). The search still
 settles a code with a guard step at every corner, and the split at SAE at the searched code is at
-least 223 mV. Both rows stay on the project's pending list, with the analysis in the design
+least 225 mV. Both rows stay on the project's pending list, with the analysis in the design
 failures note.
 
 Reported figures from the same run:
@@ -590,20 +601,20 @@ Reported figures from the same run:
      - 320.33 um2
      - layout
    * - sense amplifier's offset sigma before trim (sense_offset_sigma), 40 samples at tt
-     - 8.27 mV
+     - 9.31 mV
      - schematic, extracted column
    * - read access at the 4 ns stretch (read_access_4ns), worst corner
-     - 3.254 ns at ss_cold, met
+     - 3.082 ns at ss_cold, met
      - schematic, extracted column
    * - dependable ratio at the 0.60 stretch (dependable_ratio_60)
      - 0.630, 23 of 40 samples over 0.60, missed
      - schematic, extracted column
    * - supply current at code 7 (supply_current_code7), tt
-     - 270.1 uA
+     - 258.6 uA
      - schematic, extracted column
 
-The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.234 ns, and the macro bench's
-worst normal-mode read at the same code 2.238 ns.
+The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.131 ns, and the macro bench's
+worst normal-mode read at the same code 2.132 ns.
 
 Plots
 -----

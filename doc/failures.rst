@@ -132,6 +132,11 @@ the 20 fF pin loads), the control's data and address flip-flops 11.9, the array 
    against -2.1 mV with the select tied and -2.3 mV in the CI run of 24825b8, the other codes
    within 5 mV.
 
+In the CI run of ca6d7b7 the row reads 242.67 uA (258.58 uA at code 7), no read wrong, and every
+other row holds where it held. trim_code0 moved from 229.1 to 219.1 mV at sf_cold and from 147.9
+to 144.0 mV at ss_cold, trim_step_max stayed at 235.0 mV, and the read access at ss_cold fell from
+3.261 to 3.082 ns.
+
 Wake time taken from Q's power-up
 ---------------------------------
 

@@ -57,7 +57,7 @@ def read_waves(spec, out, run):
     waves = read_raw(os.path.join(spec, "model", "tt", "model_read.raw"))
     time = waves["time"]
     clock = waves["v(clk)"]
-    edge = first_rise(time, clock, clock.max() / 2, 69e-9)  # edge 3 reads row 1
+    edge = first_rise(time, clock, clock.max() / 2, 20e-9)  # edge 1 reads row 1
     window = (time > edge - 0.5e-9) & (time < edge + 3.5e-9)
     shown = [("v(clk)", "CLK"), ("v(xmacro.xarray.wl1_col15)", "WL1, far column"),
              ("v(xmacro.xarray.xc15.bl)", "BL"), ("v(xmacro.xarray.xc15.blb)", "BLB"),

@@ -21,7 +21,7 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-The run is `.ci/run` on a clean clone of commit 24825b8 (2026-12-25), whose output ends with these
+The run is `.ci/run` on a clean clone of commit ca6d7b7 (2026-12-25), whose output ends with these
 tables, typed out by `bench/results_table.py` from signoff's `values.csv`; each cell is the worst
 value at that corner, or the range where a row has two bounds. Every block is simulated at
 transistor level; the column is its extraction from the drawn layout (capacitance only) wherever
@@ -54,17 +54,17 @@ The macro (`signoff/ardpairsram.toml`):
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic | extracted |
 | function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic | extracted |
-| read_access | <= 6 | ns | 2.237 | 3.261 | 1.754 | 2.913 | 2.738 | schematic | extracted |
-| bitline_split | >= 100 | mV | 358.5 | 279.28 | 323.41 | 223.77 | 396.4 | schematic | extracted |
+| read_access | <= 6 | ns | 2.132 | 3.082 | 1.679 | 2.764 | 2.629 | schematic | extracted |
+| bitline_split | >= 100 | mV | 358.72 | 279.55 | 323.81 | 225.21 | 402.59 | schematic | extracted |
 | highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564811 | 0.583112 | 0.550933 | 0.590857 | schematic | extracted |
 | dependable_ratio | <= 0.7 |  | 0.630081 |  |  |  |  | schematic | extracted |
 | dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic | extracted |
-| wake | <= 30 | ns | 22.7291 | 24.1041 | 22.098 | 23.4477 | 23.3458 | schematic | extracted |
-| retention_current | <= 15 | uA |  |  | 1.5856 |  |  | schematic | extracted |
-| supply_current | <= 250 | uA | 248.449 |  |  |  |  | schematic | extracted |
+| wake | <= 30 | ns | 22.6456 | 24.0668 | 22.0181 | 23.3444 | 23.3616 | schematic | extracted |
+| retention_current | <= 15 | uA |  |  | 1.58564 |  |  | schematic | extracted |
+| supply_current | <= 250 | uA | 242.674 |  |  |  |  | schematic | extracted |
 | margin_offset | >= 60 and <= 90 | mV | 76.274 | 74.168 | 72.39 | 63.53 | 68.1 | schematic | extracted |
-| model_agreement | <= 15 | % | 1.5185 | 1.79574 | 1.35491 | 1.19567 | 2.18251 | schematic |  |
-| model_read_access | <= 6 | ns | 2.2031 | 3.1932 | 1.7255 | 2.8757 | 2.6721 | schematic |  |
+| model_agreement | <= 15 | % | 1.04902 | 1.28783 | 1.2314 | 0.134019 | 2.30122 | schematic |  |
+| model_read_access | <= 6 | ns | 2.1082 | 3.0361 | 1.6539 | 2.7571 | 2.5592 | schematic |  |
 | trim_bench | <= 0 |  | 0 |  |  |  |  | configured |  |
 | trim_cases | >= 9 |  | 9 |  |  |  |  | configured |  |
 | reset_test | <= 0 |  | 0 |  |  |  |  | configured |  |
@@ -79,31 +79,30 @@ The macro (`signoff/ardpairsram.toml`):
 | powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
 | wordline_edge | <= 40 | ps | 30.02 | 38.38 | 29.54 | 37.18 | 36.87 | schematic | extracted |
 | pair_skew | <= 5 | ps | 0.03 | 0.04 | 0.03 | 0.03 | 0.04 | schematic | extracted |
-| trim_code0 | <= 60 | mV | -2.26955 | 147.929 | -2.50438 | -1.83834 | 229.073 | schematic | extracted |
-| trim_step_min | >= 80 | mV | 112.309 | 101.448 | 121.359 | 86.131 | 104.12 | schematic | extracted |
-| trim_step_max | <= 150 | mV | 235.015 | 133.442 | 199.545 | 134.786 | 168.134 | schematic | extracted |
-| wordline_off_at_sae | <= 300 | mV | 0.165375 | 0.16205 | 0.608074 | 0.413491 | 0.167024 | schematic | extracted |
-| block_select_margin | >= 100 | ps | 465 | 667 | 371 | 665 | 517 | schematic | extracted |
+| trim_code0 | <= 60 | mV | -1.17475 | 143.988 | -2.43914 | -1.8556 | 219.079 | schematic | extracted |
+| trim_step_min | >= 80 | mV | 112.25 | 96.301 | 116.808 | 87.731 | 106.78 | schematic | extracted |
+| trim_step_max | <= 150 | mV | 235.028 | 133.788 | 199.581 | 135.213 | 165.081 | schematic | extracted |
+| wordline_off_at_sae | <= 300 | mV | 0.166516 | 0.167781 | 0.643811 | 0.262045 | 0.147263 | schematic | extracted |
+| block_select_margin | >= 100 | ps | 459 | 661 | 370 | 659 | 518 | schematic | extracted |
 | write_margin | <= 0 | cells |  |  |  |  | 0 | schematic | extracted |
 | read_upsets_fs_hot | <= 0 | cells |  |  |  | 0 |  | schematic | extracted |
-| model_split_error | <= 15 | % | 8.63 | 7.55178 | 9.17929 | 8.56159 | 9.6964 | schematic |  |
+| model_split_error | <= 15 | % | 8.99992 | 9.07213 | 8.93388 | 8.0948 | 9.61234 | schematic |  |
 | model_search | <= 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 
+supply_current is the mean VDD current over eight write and read pairs at the searched code, in
+which every write flips all sixteen cells of its row and every read flips every bit of Q, with
+20 fF on each Q and the host's buffers on a supply of their own.
+
 Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
-"Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs").
-trim_code0 at sf_cold rose from 215.4 to 229.1 mV when the chain bench started its control's
-flip-flops cleared instead of near mid-rail (Design failures, "Operating points of the array
-benches"). supply_current is met by 1.6 uA, inside the 3 uA spread between two windows of the
-supply run (Design failures, "Supply current over the limit"). The run-time targets of half the CPU
-time and no run over 12 minutes are missed and listed too (CPU time, below). The crossing corners
+"Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs"). The run-time targets of half the CPU time and no run over 12 minutes are missed and
+listed too (CPU time, below). The crossing corners
 are run outside CI (Crossing corners); four of their rows miss and are listed as well.
 
-Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.261 ns at
+Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.082 ns at
 ss_cold); dependable_ratio_60 missed (0.630, 23 of 40 samples over 0.60); sense_offset_sigma
-9.31 mV over 40 samples at tt (8.27 mV before the margin run was put behind the header, whose
-devices draw mismatch too); supply_current_code7 270.1 uA at tt; column_area 320.33 um2 (the
+9.31 mV over 40 samples at tt; supply_current_code7 258.6 uA at tt; column_area 320.33 um2 (the
 column's bounding box). All but column_area hold the extracted column.
 
 ## Running it
@@ -203,43 +202,42 @@ that vlnggen lists them, which `make cosim` checks.
 
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
 run, from its deck's start to its log's last line, or a command bench's start to its end. Each run
-is one thread on a core of its own, six at a time (capped by memory) on 8 cores. The last column
-is the longest run of the bench alone on the same machine, from `signoff sim` while the benches
-were reworked, with at most a few other runs beside it. A whole-macro run took 19.9 minutes alone
-at tt before the rework, and the first 300 ns of it ran 1.36 to 1.42 times slower as one of six at
-once (Design failures, "CI past its limit on a slower machine").
+is one thread on a core of its own, six at a time (capped by memory) on 8 cores. This machine is
+slower than the one of the CI run of 24825b8: the supply run of that commit took 12.2 minutes alone
+here against 8.5 there.
 
-The whole CI run took 50 minutes of wall-clock time, against 68 before, and its runs 197
-CPU-minutes, against 330. The planted faults took another 25 CPU-minutes and 15 minutes of wall
-clock after the rows, most of it the model bench at sf_cold under the SAE-stage fault. That misses
-the aims of 45 minutes and 165 CPU-minutes, and the macro bench at 16.5 minutes (sf_cold) misses the
-aim of no run over 12, so on a machine twice as slow the macro would take near 33 minutes. Its
-time-out is 60 minutes and the supply run's 35, over three times their longest runs in this CI run. What was
-tried is in Design failures, "Macro bench at trtol 1 without saying so".
+The whole CI run took 70 minutes of wall-clock time and its runs 208 CPU-minutes. The planted
+faults took another 41 CPU-minutes and 29 minutes of wall clock after the rows, most of it the model
+bench under the SAE-stage fault (20.5 minutes at sf_cold, 1121 s of it the whole-macro read). That
+misses the aims of 45 minutes and 165 CPU-minutes, and the macro and model benches at 16.7 minutes
+(sf_cold) miss the aim of no run over 12. The time-outs are 90 minutes for the macro, 60 for the
+supply run, 65 for the model and 15 for the wake run, each over three times its longest run in this
+CI run, faults included. What was tried is in Design failures, "Macro bench at trtol 1 without
+saying so".
 
 The column's configuration:
 
-| bench | runs | total, min | longest run, min | longest at | longest alone, min |
-|---|---|---|---|---|---|
-| column_read | 5 | 6.9 | 1.6 | sf_cold | 1.4 (sf_cold) |
-| all | 5 | 6.9 | 1.6 | column_read sf_cold |  |
+| bench | runs | total, min | longest run, min | longest at |
+|---|---|---|---|---|
+| column_read | 5 | 7.6 | 1.7 | sf_cold |
+| all | 5 | 7.6 | 1.7 | column_read sf_cold |
 
 The macro's configuration:
 
-| bench | runs | total, min | longest run, min | longest at | longest alone, min |
-|---|---|---|---|---|---|
-| bitline | 5 | 7.4 | 1.6 | ss_cold | 1.5 (sf_cold) |
-| chain | 5 | 20.3 | 4.8 | sf_cold | 3.5 (sf_cold) |
-| disturb | 80 | 9.2 | 0.2 | fs_hot_sample_15 | 0.1 (a sample) |
-| flow | 1 | 1.4 | 1.4 | tt |  |
-| macro | 5 | 73.8 | 16.5 | sf_cold | 13.3 (sf_cold) |
-| margin | 45 | 11.6 | 0.3 | tt_sample_33 | 0.2 (tt) |
-| model | 5 | 24.7 | 9.5 | sf_cold | 6.5 (sf_cold) |
-| power | 1 | 10.6 | 10.6 | tt | 8.5 (tt) |
-| powerup | 5 | 7.8 | 2.0 | sf_cold | 0.9 (tt) |
-| reset | 1 | 0.0 | 0.0 | tt |  |
-| retention | 1 | 1.4 | 1.4 | ff_hot |  |
-| trim_bench | 1 | 0.4 | 0.4 | tt |  |
-| wake | 5 | 11.1 | 2.4 | tt | 1.8 (tt) |
-| write_margin | 40 | 10.5 | 0.4 | sf_cold_sample_8 | 0.2 (a sample) |
-| all | 200 | 190.0 | 16.5 | macro sf_cold |  |
+| bench | runs | total, min | longest run, min | longest at |
+|---|---|---|---|---|
+| bitline | 5 | 8.0 | 1.9 | sf_cold |
+| chain | 5 | 24.8 | 9.1 | sf_cold |
+| disturb | 80 | 8.5 | 0.2 | tt_temp_125_vdd_1.62_sample_5 |
+| flow | 1 | 1.4 | 1.4 | tt |
+| macro | 5 | 71.8 | 16.7 | sf_cold |
+| margin | 45 | 9.8 | 0.3 | tt_sample_29 |
+| model | 5 | 32.9 | 16.7 | sf_cold |
+| power | 1 | 13.1 | 13.1 | tt |
+| powerup | 5 | 7.0 | 2.1 | sf_cold |
+| reset | 1 | 0.0 | 0.0 | tt |
+| retention | 1 | 1.3 | 1.3 | ff_hot |
+| trim_bench | 1 | 0.4 | 0.4 | tt |
+| wake | 5 | 10.8 | 2.5 | ff_hot |
+| write_margin | 40 | 10.7 | 0.3 | sf_cold_sample_28 |
+| all | 200 | 200.6 | 16.7 | macro sf_cold |
