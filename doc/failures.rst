@@ -119,8 +119,8 @@ the 20 fF pin loads), the control's data and address flip-flops 11.9, the array 
 1. Each output bit had a NOR latch behind two input inverters, which switched on every read, and a
    two-stage driver. It is now a NAND set-reset latch on SO and SOB with one inverter to Q, and
    the sense outputs see the same gate width as before. The output bits fell from 18.1 to 11.6 uA,
-   the macro to 252.56 uA. In a copy of the model bench's column deck SAE to Q is 60 to 130 ps
-   shorter at the five corners. The NAND trips at 0.79 V at tt and 0.85 V at fs_hot (DC sweeps),
+   the macro to 252.56 uA. In a copy of the model bench's column deck (schematic io_bit,
+   extracted column) SAE to Q is 60 to 130 ps shorter at the five corners. The NAND trips at 0.79 V at tt and 0.85 V at fs_hot (DC sweeps),
    as the old input inverters did (0.78 and 0.84 V), below the common dip of both sense outputs
    as the latch resolves (1.22 and 1.01 V).
 2. The delay chain ran on every access, though a write ends at the write timer and uses neither
