@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module macro_sequencer #(
-    parameter bit SUPPLY_RUN = 1'b0  // writes and reads alternating, at the searched code, then at code 7
+    parameter bit SUPPLY_RUN = 1'b0  // writes and reads alternating: one row, then an address walk, then at code 7
 ) (
     input  logic        clk,
     input  logic [15:0] qh,          // Q above 70% of the supply
@@ -30,11 +30,13 @@ module macro_sequencer #(
     localparam logic [15:0] N = 16'hAAAA;
     localparam int SEARCH_FIRST = 2;
     localparam int SEARCH_LAST = 23;   // the schedule starts here at the latest
-    localparam int SUPPLY_PAIRS = 8;        // write and read pairs at the searched code
-    localparam int SUPPLY_PAIRS_CODE7 = 4;  // then at code 7
+    localparam int SUPPLY_PAIRS = 8;        // write and read pairs of one row at the searched code
+    localparam int WALK_PAIRS = 8;          // then pairs that walk the address, at the searched code
+    localparam int SUPPLY_PAIRS_CODE7 = 4;  // then pairs of one row at code 7
     localparam int SUPPLY_ROWS = 3;
-    localparam int SUPPLY_CODE7_STEP = 2 * SUPPLY_PAIRS + 1;
-    localparam int LAST_STEP = SUPPLY_RUN ? 2 * (SUPPLY_PAIRS + SUPPLY_PAIRS_CODE7) : 44;
+    localparam int WALK_FIRST_STEP = 2 * SUPPLY_PAIRS + 1;
+    localparam int SUPPLY_CODE7_STEP = WALK_FIRST_STEP + 2 * WALK_PAIRS;
+    localparam int LAST_STEP = SUPPLY_RUN ? 2 * (SUPPLY_PAIRS + WALK_PAIRS + SUPPLY_PAIRS_CODE7) : 44;
     localparam real FINISH_DELAY = 1.0;
     localparam int NEVER = 1000;
 
@@ -105,17 +107,32 @@ module macro_sequencer #(
     endfunction
 
     // SUPPLY SCHEDULE
-    // Pair k writes row k mod 3 and reads it back, with N for even k and P for odd k. The row count
-    // is odd, so every write flips all sixteen cells of its row and every read flips all of Q. The
-    // search leaves P in row 0 and on Q and N in row 1, and step 0 writes P to row 2.
+    // Row pairs: pair k writes row k mod 3 and reads it back, with N for even k and P for odd k.
+    // The row count is odd, so every write flips all sixteen cells of its row and every read flips
+    // all of Q. The search leaves P in row 0 and on Q and N in row 1, and step 0 writes P to row 2.
+    // Walk pairs, between the row pairs at the searched code and those at code 7: walk pair j
+    // writes WALK_ROWS[j mod 3] and reads WALK_ROWS[(j + 2) mod 3], which pair j - 1 wrote, with P
+    // for even j and N for odd j. The address runs 15, 0, 3, 15, ...: every access changes it, by
+    // eight bits in three accesses, across both blocks. Row 0 holds N from the row pairs, so every
+    // read flips Q; the writes of the first two walk pairs find rows 15 and 3 as the search left
+    // them, and every later write flips its row.
+    localparam logic [3:0] WALK_ROWS [SUPPLY_ROWS] = '{4'd15, 4'd3, 4'd0};
+
     function automatic step_t supply_step(input int step);
         int pair;
+        int walk;
 
         if (step == 0)
             return '{WRITE, 4'd2, P};
         if (step < 0 || step > LAST_STEP)
             return '{IDLE, 4'd0, 16'h0000};
-        pair = (step - 1) / 2;
+        if (step >= WALK_FIRST_STEP && step < SUPPLY_CODE7_STEP) begin
+            walk = (step - WALK_FIRST_STEP) / 2;
+            return step % 2 == 1
+                ? '{WRITE, WALK_ROWS[walk % SUPPLY_ROWS], walk % 2 == 0 ? P : N}
+                : '{READ, WALK_ROWS[(walk + 2) % SUPPLY_ROWS], walk % 2 == 0 ? N : P};
+        end
+        pair = (step - 1) / 2 - (step >= SUPPLY_CODE7_STEP ? WALK_PAIRS : 0);
         return '{step % 2 == 1 ? WRITE : READ, 4'(pair % SUPPLY_ROWS), pair % 2 == 0 ? N : P};
     endfunction
 
@@ -153,13 +170,13 @@ module macro_sequencer #(
         held_a = 4'd0;
         held_d = 16'h0000;
         pd = 1'b1;
-        both1 = 1'b1;
+        both1 = !SUPPLY_RUN;  // the supply run holds both blocks in normal mode
         good_reads = 5'd0;
     end
 
     assign tie0 = 1'b0;
     assign both0 = 1'b0;
-    assign tie1 = 1'b1;
+    assign tie1 = !SUPPLY_RUN;
 
     // TRIM SEARCH
     trim_search search (

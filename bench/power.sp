@@ -1,9 +1,13 @@
 ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer, built for the supply run, runs the trim search
 * from edge 2. From the edge after the search's last access it writes row 2 (schedule step 0), then
-* alternates a write of row k mod 3 and its read, eight pairs at the searched code (steps 1..16) and
-* four at code 7 (steps 17..24). Each write flips every cell of its row and each read every bit of Q.
-* The macro has a supply of its own, so the host's buffers stay out of the figure.
+* alternates writes and reads at the searched code: eight pairs that write row k mod 3 and read it
+* back (steps 1..16), then eight pairs that walk the address 15, 0, 3, writing one row and reading
+* another, across both blocks (steps 17..32). Four row pairs at code 7 follow (steps 33..40). Both
+* blocks are in normal mode. Each read flips every bit of Q, and each write in a window every cell
+* of its row: the walk's window starts after its first two pairs, whose writes find rows 15 and 3
+* as the search left them. The macro has a supply of its own, so the host's buffers stay out of
+* the figure.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -29,9 +33,9 @@ save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 * step limit, the deck read 0.3 to 0.7 uA high at tt.
 set xtrtol=7
 stop when time > 45n
-tran 0.2n 1000n 0 1n
+tran 0.2n 1400n 0 1n
 
-* The schedule ends by edge 49 even after a failed search.
+* The schedule ends by edge 65 even after a failed search.
 unset xtrtol
 delete all
 stop when v(finished) > 0.6
@@ -42,7 +46,7 @@ meas tran v_supply find v(vdd) at=5n
 echo "rec v_supply $&v_supply"
 let half = v_supply/2
 let t_end = time[length(time) - 1]
-let stopped = t_end lt 1000n
+let stopped = t_end lt 1400n
 echo "rec stopped $&stopped"
 
 * SEQUENCER STATUS AT THE END
@@ -59,12 +63,16 @@ let first = floor((t_started - 10n) / 20n)
 echo "rec first_edge $&first"
 
 * SUPPLY, EACH PHASE
-* from just after the edge of step 1 to just after the edge of step 17, then on to step 25
-foreach phase 0 1
-  let rising = first + 2 + 16 * $phase
+* from just after an edge to just after a later one: the row pairs at the searched code (steps 1
+* to 17), the walk after its first two pairs (steps 21 to 33) and the row pairs at code 7 (steps
+* 33 to 41)
+compose from_steps values 1 21 33
+compose to_steps values 17 33 41
+foreach phase 0 1 2
+  let rising = first + 1 + from_steps[$phase]
   let t_from = 1e99
   meas tran t_from when v(clk)=$&half rise=$&rising
-  let rising = rising + 16 - 8 * $phase
+  let rising = first + 1 + to_steps[$phase]
   let t_to = 1e99
   meas tran t_to when v(clk)=$&half rise=$&rising
   let t_from = t_from + 50p
@@ -75,7 +83,7 @@ foreach phase 0 1
 end
 
 * READ DATA, sampled at the edge after each read
-foreach pair 0 1 2 3 4 5 6 7 8 9 10 11
+foreach pair 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   let rising = first + 4 + 2 * $pair
   let t_sample = 1e99
   meas tran t_sample when v(clk)=$&half rise=$&rising

@@ -1,13 +1,15 @@
-"""Figures of the power bench: supply current at the searched code and at code 7, and the reads it checks."""
+"""Figures of the power bench: supply current at the searched code, on one row at a time and on
+an address walk, and at code 7, and the reads it checks."""
 
 import records
 from macro_post import level, number
 
-PAIRS, BITS = 12, 16  # eight pairs at the searched code, then four at code 7
-PHASES = ("searched code", "code 7")
+PAIRS, BITS = 20, 16  # eight row pairs and eight walk pairs at the searched code, then four at code 7
+PHASES = ("row pairs at the searched code", "address walk at the searched code", "row pairs at code 7")
 
 
 def expected(pair):
+    # the three parts of the schedule each start with N
     return 0xAAAA if pair % 2 == 0 else 0x5555
 
 
@@ -36,8 +38,10 @@ def compute(found):
         raise records.RecordError("the trim search settled no code")
     return {
         "code": number(found, "fuse", 3, supply),
-        "i_avg_ua": current_ua(found, 0),
-        "i_code7_ua": current_ua(found, 1),
+        "i_rows_ua": current_ua(found, 0),
+        "i_walk_ua": current_ua(found, 1),
+        "i_avg_ua": max(current_ua(found, 0), current_ua(found, 1)),
+        "i_code7_ua": current_ua(found, 2),
         "read_errors": read_errors(found),
     }
 

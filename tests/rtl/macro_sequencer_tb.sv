@@ -7,8 +7,10 @@ module macro_sequencer_tb;
     localparam int CASES = 12;
     localparam int LAST_EDGE = 72;
     localparam int NONE = 8;
-    localparam int SUPPLY_LAST_STEP = 24;  // a write to row 2, then twelve write and read pairs
-    localparam int SUPPLY_CODE7_STEP = 17;
+    localparam int SUPPLY_LAST_STEP = 40;  // a write to row 2, then twenty write and read pairs
+    localparam int WALK_FIRST_STEP = 17;   // eight pairs that walk the address
+    localparam int SUPPLY_CODE7_STEP = 33;
+    localparam int WALK_ADDRESSES [3] = '{15, 0, 3};
 
     // CASES
     // The schedule's step 0 is on edge 7 + 2 * THRESHOLD once the search is done, and on
@@ -19,7 +21,7 @@ module macro_sequencer_tb;
         NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN, NO_FAULT
     };
     localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 33, 10, 55, 52, 0, 0, 0, 0, 0};
-    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 12};
+    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 20};
     localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3, 3};
     localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0};
     localparam int FIRST_EDGES [CASES] = '{11, 7, 19, 11, 11, 11, 11, 21, 21, 11, 11, 11};
@@ -119,11 +121,11 @@ module macro_sequencer_tb;
             expect_value("pd", int'(pd), e == 0 ? 1 : 0);
             expect_value("tie0", int'(tie0), 0);
             expect_value("both0", int'(both0), 0);
-            expect_value("tie1", int'(tie1), 1);
+            expect_value("tie1", int'(tie1), int'(!SUPPLY_RUNS[i]));
             expect_value("started", int'(started), int'(step >= 1));
             expect_value("finished", int'(finished), int'(step >= (SUPPLY_RUNS[i] ? SUPPLY_LAST_STEP + 1 : 45) + 1));
             if (SUPPLY_RUNS[i]) begin
-                expect_value("both1", int'(both1), 1);
+                expect_value("both1", int'(both1), 0);
                 if (e < 2 || step > SUPPLY_LAST_STEP)
                     expect_value("ce", int'(ce), 0);
                 if (step == 0) begin
@@ -134,10 +136,17 @@ module macro_sequencer_tb;
                 if (step >= 1 && step <= SUPPLY_LAST_STEP) begin
                     expect_value("ce", int'(ce), 1);
                     expect_value("we", int'(we), int'(step % 2 == 1));
-                    expect_value("address", int'(a), (step - 1) / 2 % 3);
-                    // each write flips its whole row and each read all of Q
+                    if (step >= WALK_FIRST_STEP && step < SUPPLY_CODE7_STEP)
+                        expect_value("address", int'(a), WALK_ADDRESSES[(step - WALK_FIRST_STEP) % 3]);
+                    else if (step >= SUPPLY_CODE7_STEP)
+                        expect_value("address", int'(a), ((step - 1) / 2 - 8) % 3);
+                    else
+                        expect_value("address", int'(a), (step - 1) / 2 % 3);
+                    // each write flips its whole row and each read all of Q, but for the first
+                    // writes of rows 15 and 3, which the search left as they were
                     kept = we ? d ~^ written[a] : written[a] ~^ last_read;
-                    expect_value(we ? "bits kept by the write" : "bits kept on Q", int'(kept), 0);
+                    if (!(we && (step == WALK_FIRST_STEP || step == WALK_FIRST_STEP + 2)))
+                        expect_value(we ? "bits kept by the write" : "bits kept on Q", int'(kept), 0);
                 end
             end else begin
                 expect_value("both1", int'(both1), int'(step <= 36));
