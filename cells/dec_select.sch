@@ -8,6 +8,8 @@ C {devices/ipin.sym} -160 70 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -160 190 0 0 {name=p2 lab=BOTH}
 C {devices/ipin.sym} -160 530 0 0 {name=p3 lab=BLOCK}
 C {devices/opin.sym} 1280 300 0 0 {name=p4 lab=Y}
+C {devices/opin.sym} 1280 -80 0 0 {name=p7 lab=YB}
+C {devices/lab_pin.sym} 960 270 0 0 {name=l10 sig_type=std_logic lab=YB}
 C {devices/iopin.sym} -160 0 0 1 {name=p5 lab=VDDP}
 C {devices/iopin.sym} -160 600 0 1 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 70 0 0 {name=M4 L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -17,7 +19,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 200 370 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 b
 C {sky130_fd_pr/nfet3_01v8.sym} 440 370 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 body=VSS ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 440 530 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 body=VSS ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 460 450 0 1 {name=n6 sig_type=std_logic lab=N1}
-C {sky130_fd_pr/pfet3_01v8.sym} 1020 70 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 body=VDDP ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1020 70 0 0 {name=M8 L=0.15 W=12 nf=1 mult=1 body=VDDP ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1020 530 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 body=VSS ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l9 lab=BLOCK}
 N 220 40 220 0 {}
@@ -43,7 +45,8 @@ N 980 270 980 530 {}
 N 980 530 1000 530 {}
 N 220 270 460 270 {}
 N 460 270 700 270 {}
-N 700 270 980 270 {}
+N 700 270 960 270 {}
+N 960 270 980 270 {}
 N 1040 300 1280 300 {}
 N -160 70 160 70 {}
 N 160 70 180 70 {}
@@ -68,13 +71,13 @@ T {two in series} 230 98 0 0 0.2 0.2 {}
 T {as M4} 230 218 0 0 0.2 0.2 {}
 T {block off} 710 98 0 0 0.2 0.2 {}
 T {row select: pulls down
-the output p's 6 um gate} 230 398 0 0 0.2 0.2 {}
+the output p's 12 um gate} 230 398 0 0 0.2 0.2 {}
 T {as M1} 470 398 0 0 0.2 0.2 {}
 T {block: the idle block's
 lines stay low as A0 moves} 470 558 0 0 0.2 0.2 {}
-T {rise: 4 drivers' 13 um
-gates settle 100 ps
-before the word line
-at sf_cold} 1050 98 0 0 0.2 0.2 {}
+T {supply of the selected
+row's first stage: in
+series with its 8 um p} 1050 98 0 0 0.2 0.2 {}
 T {4 drivers on a 25 um line;
-the fall only deselects} 1050 558 0 0 0.2 0.2 {}
+the fall only deselects;
+YB turns their keepers on} 1050 558 0 0 0.2 0.2 {}

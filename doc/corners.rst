@@ -61,14 +61,13 @@ Results
 -------
 
 Every figure below is from the drawn column's extraction (capacitance only) with the other blocks'
-schematics, in the tree that became the commit after 64dc2fc: the plate of the margin-read
-capacitor on metal3, eight MIM loads a bitline, three starving legs a chain unit. They come from
-``make crossings SIGNOFF_JOBS=2``, that is ``signoff run crossings/crossings.toml -j 2``, started
-on 2026-12-24 at 15:57 UTC, whose spec check took 1568 s. The row-select inverter was enlarged
-after it. These benches set the address well before the word line's enable, so the change is not
-expected to move their figures; they were not rerun. The chain and powerup rows are from later runs
-of the tree of 229edf2, with the NAND output latch and the chain idle on writes (``signoff sim
-crossings/crossings.toml chain`` and ``powerup``, one run a corner, 2026-12-25). Bold figures miss
+schematics. The margin_offset row comes from ``make crossings SIGNOFF_JOBS=2``, that is ``signoff
+run crossings/crossings.toml -j 2``, started on 2026-12-24 at 15:57 UTC in the tree that became the
+commit after 64dc2fc (the plate of the margin-read capacitor on metal3, eight MIM loads a bitline);
+the margin bench holds no decoder, chain or output bit, and it was not rerun. Every other row comes
+from the tree with the row-select lines as the supply of their drivers' first stages (the commit
+after 309c156): ``signoff sim crossings/crossings.toml chain bitline -j 4`` and ``signoff sim
+crossings/crossings.toml disturb powerup -j 6``, one run a corner, on 2026-12-26. Bold figures miss
 their row.
 
 .. list-table::
@@ -105,52 +104,52 @@ their row.
    * - highspeed_ratio
      - at most 0.65
      -
-     - 0.566
-     - 0.553
-     - 0.582
-     - 0.567
+     - 0.563
+     - 0.550
+     - 0.580
+     - 0.565
    * - wordline_edge
      - at most 40
      - ps
-     - 36.0
-     - **41.3**
-     - 38.3
-     - 29.1
+     - 34.4
+     - 38.4
+     - 36.6
+     - 28.4
    * - pair_skew
      - at most 5
      - ps
+     - 0.00
      - 0.03
-     - 0.03
-     - 0.03
-     - 0.03
+     - 0.04
+     - 0.01
    * - trim_code0
      - at most 60
      - mV
+     - -2.0
+     - -2.3
+     - **125.5**
      - -2.1
-     - -2.1
-     - **182.6**
-     - -2.2
    * - trim_step_min
      - at least 80
      - mV
-     - 96.5
-     - 97.2
-     - 121.6
-     - 110.0
+     - 95.4
+     - 96.2
+     - 124.3
+     - 109.1
    * - trim_step_max
      - at most 150
      - mV
-     - **164.6**
-     - **162.3**
-     - 148.5
-     - **176.2**
+     - 140.5
+     - 142.9
+     - 149.5
+     - **155.7**
    * - wordline_off_at_sae
      - at most 300
      - mV
-     - 0.60
-     - 0.17
-     - 0.17
-     - 0.76
+     - 0.57
+     - 0.11
+     - 0.19
+     - 0.70
    * - powerup_first_read
      - 0
      - bits
@@ -159,14 +158,12 @@ their row.
      - 0
      - 0
 
-Four rows miss. Each stays in the crossing configuration and is listed in signoff/pending with
+Three rows miss. Each stays in the crossing configuration and is listed in signoff/pending with
 these figures. trim_code0 and trim_step_max miss at the locked corners too (Design failures, "Trim
-steps outside the budget"): with three legs a unit the steps are larger everywhere, and the
-smallest step now holds at every crossing (96.5 mV at ff_hot_1v62). On the tree before the output
-latch and chain changes (05adac7) the same chain run at ss_cold_low_rc gave 179.8 mV at code 0 and
-a largest step of 144.9 mV. The word-line edge at ss_hot_1v62 is 1.3 ps over: with the drawn
-column's word-line wire it is 41.3 ps there, against 36.6 ps on the schematic with the estimated
-loads, and 37.0 ps at fs_hot, the slowest locked corner (bitline bench, one run a corner). The margin-read offset is treated below.
+steps outside the budget"). With the row-select change both fell (from 182.6 to 125.5 mV at code
+0 at ss_cold_low_rc, and from 164.6, 162.3 and 176.2 mV to 140.5, 142.9 and 155.7 mV for the
+largest step), and the word-line edge at ss_hot_1v62 went from 41.3 to 38.4 ps (Design failures,
+"Supply current on an address walk"). The margin-read offset is treated below.
 
 An earlier run of the schematic at commit 64dc2fc (six legs, the estimated wire loads) had the
 smallest step at 70.6 mV at ss_hot_1v62; the two sections that follow come from it.

@@ -262,3 +262,8 @@ held for the plan, with the fix that the design carries and the test or run that
      - low
      - Wake rule and PD pin follow the circuit; the ratio's origin stated.
      - wake bench (wake); bitline bench (highspeed_ratio).
+   * - R36
+     - Writes and reads that change the address on every access drew 257.7 uA at tt.
+     - low
+     - Each row-select line supplies its drivers' first stages, so only the selected row's switches.
+     - power bench, address walk; row supply_current.

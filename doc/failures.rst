@@ -137,6 +137,45 @@ other row holds where it held. trim_code0 moved from 229.1 to 219.1 mV at sf_col
 to 144.0 mV at ss_cold, trim_step_max stayed at 235.0 mV, and the read access at ss_cold fell from
 3.261 to 3.082 ns.
 
+Supply current on an address walk
+---------------------------------
+
+The supply run wrote row r and read the same row, rows 0 to 2 of block 0, so the address changed
+only between pairs, by one or two of A0 and A1. The specification's row names no address pattern.
+The power bench now also runs eight pairs that walk the address 15, 0, 3 (each pair writes one of
+those rows and reads the one that the pair before wrote), so every access changes the address, by
+eight bits in three accesses, across both blocks. On the design as it was this gave 257.65 uA on
+the walk against 242.05 uA on the one-row pairs, no read wrong (`signoff sim ... power --corner tt`,
+schematic blocks, extracted column). A first run left block 1 in high-speed mode, as the sequencer
+had it for the macro bench, and gave 270.71 uA; the supply run now holds both blocks in normal mode.
+
+A copy of the decoder with each group of its cells on a supply of its own, driven from ideal
+sources with a lumped word-line load (a scratch deck at tt, not committed), put most of the
+difference in two places. Each row-select line carried four drivers' select gates (13 um each, with
+the line about 100 fF), and it switched on every access of the walk, as A0 or the block changed:
+9.1 uA against 3.6 uA for the one-row order. The address buffers drew 6.1 against 1.3 uA. A third
+cost came with every access whatever its address: the two drivers of a pair share the pair gate's
+output, so the unselected row's first stage rose with the selected one and switched the 32 um of
+gate behind it.
+
+Fix, the first attempt: the row-select line is now the supply of its four drivers' first stages
+(the stage's PMOS source sits on the line), so only the selected row's first stage rises, and a
+0.42 um NMOS on the line's complement holds the other rows' stages low. The second stage loses its
+select device and becomes an inverter with a 10 um NMOS in place of the 12 plus 12 um stack, and
+the select's output PMOS grows from 6 to 12 um, as it now feeds the stage. In the scratch deck the
+decoder's current on the walk fell from 83.6 to 75.1 uA; the word line rose 10 ps later and fell
+14 ps earlier, and its edge was 2 ps shorter. Of the sizes tried there (select PMOS 10 to 24 um,
+first-stage PMOS 8 or 10 um, second-stage NMOS 8 to 12 um), a 10 um first stage with a 20 um
+select PMOS kept the old timing but saved 2.7 uA less.
+
+Power run at tt after the fix (same command): 248.63 uA on the walk, 235.75 uA on the one-row pairs,
+250.71 uA at code 7, no read wrong. The chain and bitline benches at the five corners and at the
+four crossings (`signoff sim ... chain bitline`, one run a corner) show no listed miss worse by
+more than a tenth: trim_code0 fell from 219.1 to 161.2 mV at sf_cold, from 144.0 to 96.2 mV at
+ss_cold and from 182.6 to 125.5 mV at ss_cold_low_rc; trim_step_max fell from 235.0 to 203.6 mV at
+tt and from 176.2 to 155.7 mV at ff_hot_high_rc, and rose from 165.1 to 171.8 mV at sf_cold (4%).
+The word-line edge is 1 to 3 ps shorter everywhere, which brings ss_hot_1v62 from 41.3 to 38.4 ps.
+
 Wake time taken from Q's power-up
 ---------------------------------
 

@@ -71,11 +71,12 @@ clate1_far late1 VSS 2f
 
 * ROW SELECT
 * one pair of lines per block, each 25 um of met2 over its 8 rows; only the addressed block's
-* lines follow A0, since each carries 8 driver gates
-xeven0 a0c BOTH0 a3c even0_drive VDDP VSS dec_select
-xodd0 a0t BOTH0 a3c odd0_drive VDDP VSS dec_select
-xeven1 a0c BOTH1 a3t even1_drive VDDP VSS dec_select
-xodd1 a0t BOTH1 a3t odd1_drive VDDP VSS dec_select
+* lines follow A0. A line is the supply of its four drivers' first stages, so only the selected
+* row's stage rises; its complement (YB, 25 um of met1) holds the other rows' stages low.
+xeven0 a0c BOTH0 a3c even0_drive evenb0 VDDP VSS dec_select
+xodd0 a0t BOTH0 a3c odd0_drive oddb0 VDDP VSS dec_select
+xeven1 a0c BOTH1 a3t even1_drive evenb1 VDDP VSS dec_select
+xodd1 a0t BOTH1 a3t odd1_drive oddb1 VDDP VSS dec_select
 reven0 even0_drive even0 22
 ceven0 even0 VSS 4f
 rodd0 odd0_drive odd0 22
@@ -84,6 +85,10 @@ reven1 even1_drive even1 22
 ceven1 even1 VSS 4f
 rodd1 odd1_drive odd1 22
 codd1 odd1 VSS 4f
+cevenb0 evenb0 VSS 4f
+coddb0 oddb0 VSS 4f
+cevenb1 evenb1 VSS 4f
+coddb1 oddb1 VSS 4f
 
 * PAIR DECODE
 * pair p = A3 A2 A1, one gate feeding both rows
@@ -113,23 +118,23 @@ xgate6 pair6 early1 late1 pairb6 VDDP VSS dec_pair_gate
 xgate7 pair7 early1 late1 pairb7 VDDP VSS dec_pair_gate
 
 * WORD-LINE DRIVERS
-* the two drivers of a pair are identical and sit on one pairb net
-xdrive0 pairb0 even0 CLAMP wl0_drive VDDP VSS dec_wl_driver
-xdrive1 pairb0 odd0 CLAMP wl1_drive VDDP VSS dec_wl_driver
-xdrive2 pairb1 even0 CLAMP wl2_drive VDDP VSS dec_wl_driver
-xdrive3 pairb1 odd0 CLAMP wl3_drive VDDP VSS dec_wl_driver
-xdrive4 pairb2 even0 CLAMP wl4_drive VDDP VSS dec_wl_driver
-xdrive5 pairb2 odd0 CLAMP wl5_drive VDDP VSS dec_wl_driver
-xdrive6 pairb3 even0 CLAMP wl6_drive VDDP VSS dec_wl_driver
-xdrive7 pairb3 odd0 CLAMP wl7_drive VDDP VSS dec_wl_driver
-xdrive8 pairb4 even1 CLAMP wl8_drive VDDP VSS dec_wl_driver
-xdrive9 pairb4 odd1 CLAMP wl9_drive VDDP VSS dec_wl_driver
-xdrive10 pairb5 even1 CLAMP wl10_drive VDDP VSS dec_wl_driver
-xdrive11 pairb5 odd1 CLAMP wl11_drive VDDP VSS dec_wl_driver
-xdrive12 pairb6 even1 CLAMP wl12_drive VDDP VSS dec_wl_driver
-xdrive13 pairb6 odd1 CLAMP wl13_drive VDDP VSS dec_wl_driver
-xdrive14 pairb7 even1 CLAMP wl14_drive VDDP VSS dec_wl_driver
-xdrive15 pairb7 odd1 CLAMP wl15_drive VDDP VSS dec_wl_driver
+* the two drivers of a pair are identical and sit on one pairb net, each on its row's select line
+xdrive0 pairb0 even0 evenb0 CLAMP wl0_drive VDDP VSS dec_wl_driver
+xdrive1 pairb0 odd0 oddb0 CLAMP wl1_drive VDDP VSS dec_wl_driver
+xdrive2 pairb1 even0 evenb0 CLAMP wl2_drive VDDP VSS dec_wl_driver
+xdrive3 pairb1 odd0 oddb0 CLAMP wl3_drive VDDP VSS dec_wl_driver
+xdrive4 pairb2 even0 evenb0 CLAMP wl4_drive VDDP VSS dec_wl_driver
+xdrive5 pairb2 odd0 oddb0 CLAMP wl5_drive VDDP VSS dec_wl_driver
+xdrive6 pairb3 even0 evenb0 CLAMP wl6_drive VDDP VSS dec_wl_driver
+xdrive7 pairb3 odd0 oddb0 CLAMP wl7_drive VDDP VSS dec_wl_driver
+xdrive8 pairb4 even1 evenb1 CLAMP wl8_drive VDDP VSS dec_wl_driver
+xdrive9 pairb4 odd1 oddb1 CLAMP wl9_drive VDDP VSS dec_wl_driver
+xdrive10 pairb5 even1 evenb1 CLAMP wl10_drive VDDP VSS dec_wl_driver
+xdrive11 pairb5 odd1 oddb1 CLAMP wl11_drive VDDP VSS dec_wl_driver
+xdrive12 pairb6 even1 evenb1 CLAMP wl12_drive VDDP VSS dec_wl_driver
+xdrive13 pairb6 odd1 oddb1 CLAMP wl13_drive VDDP VSS dec_wl_driver
+xdrive14 pairb7 even1 evenb1 CLAMP wl14_drive VDDP VSS dec_wl_driver
+xdrive15 pairb7 odd1 oddb1 CLAMP wl15_drive VDDP VSS dec_wl_driver
 
 * DRIVER TO ARRAY EDGE
 * 3 um of met1 each

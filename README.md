@@ -91,14 +91,17 @@ The macro (`signoff/ardpairsram.toml`):
 | model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 
-supply_current is the mean VDD current over eight write and read pairs at the searched code, in
-which every write flips all sixteen cells of its row and every read flips every bit of Q, with
-20 fF on each Q and the host's buffers on a supply of their own.
+supply_current is the worse of two means of VDD current, in normal mode at the searched code, with
+20 fF on each Q and the host's buffers on a supply of their own: eight write and read pairs that
+each write a row of 0 to 2 in block 0 and read it back, and six pairs of an address walk over rows
+15, 0 and 3, in which each pair writes one row and reads the row that the pair before wrote, so
+that every access changes the address, by eight bits in three accesses, across both blocks. In
+both, every write flips all sixteen cells of its row and every read flips every bit of Q.
 
 Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
 "Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs"). The run-time targets of half the CPU time and no run over 12 minutes are missed and
 listed too (CPU time, below). The crossing corners
-are run outside CI (Crossing corners); four of their rows miss and are listed as well.
+are run outside CI (Crossing corners); three of their rows miss and are listed as well.
 
 Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.082 ns at
 ss_cold); dependable_ratio_60 missed (0.630, 23 of 40 samples over 0.60); sense_offset_sigma
