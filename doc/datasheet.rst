@@ -163,13 +163,13 @@ columns' load taken from the extraction, for the decode delay, the word-line wid
 the delay to SAE. It then runs the trim search around the model to settle a code, and reads the
 whole macro at that code. Two rows compare the model with that read: model_agreement (the access)
 and model_split_error (the far column's split at SAE). In the CI run of the figure tables below
-they gave 0.1 to 2.3% and 8.1 to 9.6% over the five corners, the model's split higher than the
+they gave 0.02 to 2.3% and 7.1 to 13.0% over the five corners, the model's split higher than the
 transistors' at every corner.
 
 Figures
 -------
 
-Every figure below is from one run, ``.ci/run`` on a clean clone of commit ca6d7b7 (2026-12-25),
+Every figure below is from one run, ``.ci/run`` on a clean clone of commit 0668f59 (2026-12-26),
 typed out from signoff's ``values.csv`` by ``bench/results_table.py``. Each cell is the worst value
 at that corner, or the range where a row has two bounds. The corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistance and capacitance), ff_hot (1.98 V, 125 C, low), fs_hot (1.62 V, 125 C)
@@ -204,28 +204,28 @@ extracted load:
        split, high-speed over normal mode)
      - at most 0.65
      -
-     - 0.572827
-     - 0.564569
-     - 0.582646
-     - 0.550904
-     - 0.590328
+     - 0.570187
+     - 0.562723
+     - 0.580909
+     - 0.547954
+     - 0.589195
      - extracted column alone
    * - column_wordline_edge
      - at most 40
      - ps
-     - 30.01
-     - 38.54
-     - 29.39
-     - 37.13
-     - 36.81
+     - 28.82
+     - 36.56
+     - 28.43
+     - 35.05
+     - 35.79
      - extracted column alone
    * - column_pair_skew
      - at most 5
      - ps
-     - 0.03
+     - 0.01
      - 0.04
-     - 0.03
-     - 0.03
+     - 0.01
+     - 0.01
      - 0.03
      - extracted column alone
 
@@ -264,34 +264,34 @@ The macro:
    * - read_access
      - at most 6
      - ns
-     - 2.132
-     - 3.082
-     - 1.679
-     - 2.764
-     - 2.629
+     - 2.129
+     - 3.228
+     - 1.677
+     - 2.76
+     - 2.614
      - schematic, extracted column
    * - bitline_split
      - at least 100
      - mV
-     - 358.72
-     - 279.55
-     - 323.81
-     - 225.21
-     - 402.59
+     - 334.17
+     - 371.51
+     - 304.63
+     - 212.32
+     - 333.93
      - schematic, extracted column
    * - highspeed_ratio (the same ratio in the whole macro)
      - at most 0.65
      -
-     - 0.572893
-     - 0.564811
-     - 0.583112
-     - 0.550933
-     - 0.590857
+     - 0.570369
+     - 0.562923
+     - 0.580588
+     - 0.547918
+     - 0.589379
      - schematic, extracted column
    * - dependable_ratio
      - at most 0.7
      -
-     - 0.630081
+     - 0.645168
      -
      -
      -
@@ -309,25 +309,25 @@ The macro:
    * - wake
      - at most 30
      - ns
-     - 22.6456
-     - 24.0668
-     - 22.0181
-     - 23.3444
-     - 23.3616
+     - 22.6321
+     - 24.0088
+     - 22.0127
+     - 23.4021
+     - 23.3215
      - schematic, extracted column
    * - retention_current
      - at most 15
      - uA
      -
      -
-     - 1.58564
+     - 1.58568
      -
      -
      - schematic, extracted column
    * - supply_current
      - at most 250
      - uA
-     - 242.674
+     - 248.63
      -
      -
      -
@@ -345,29 +345,29 @@ The macro:
    * - model_agreement
      - at most 15
      - %
-     - 1.04902
-     - 1.28783
-     - 1.2314
-     - 0.134019
-     - 2.30122
+     - 0.989541
+     - 1.44615
+     - 1.33314
+     - 0.0192103
+     - 2.33785
      - model against a whole-macro read
    * - model_read_access
      - at most 6
      - ns
      - 2.1082
-     - 3.0361
-     - 1.6539
-     - 2.7571
-     - 2.5592
+     - 3.0306
+     - 1.6534
+     - 2.7584
+     - 2.5545
      - model, from block runs
    * - model_split_error
      - at most 15
      - %
-     - 8.99992
-     - 9.07213
-     - 8.93388
-     - 8.0948
-     - 9.61234
+     - 8.15075
+     - 8.78032
+     - 8.85465
+     - 7.12048
+     - 13.0448
      - model against a whole-macro read
    * - trim_bench
      - at most 0
@@ -480,65 +480,65 @@ The macro:
    * - wordline_edge
      - at most 40
      - ps
-     - 30.02
-     - 38.38
-     - 29.54
-     - 37.18
-     - 36.87
+     - 28.61
+     - 36.6
+     - 28.36
+     - 35.04
+     - 35.68
      - schematic, extracted column
    * - pair_skew
      - at most 5
      - ps
-     - 0.03
+     - 0.01
      - 0.04
+     - 0.01
+     - 0.01
      - 0.03
-     - 0.03
-     - 0.04
      - schematic, extracted column
    * - trim_code0
      - at most 60
      - mV
-     - -1.17475
-     - 143.988
-     - -2.43914
-     - -1.8556
-     - 219.079
+     - -2.24163
+     - 96.2035
+     - -2.50395
+     - -1.94198
+     - 161.179
      - schematic, extracted column
    * - trim_step_min
      - at least 80
      - mV
-     - 112.25
-     - 96.301
-     - 116.808
-     - 87.731
-     - 106.78
+     - 119.537
+     - 111.026
+     - 119.196
+     - 87.868
+     - 115.79
      - schematic, extracted column
    * - trim_step_max
      - at most 150
      - mV
-     - 235.028
-     - 133.788
-     - 199.581
-     - 135.213
-     - 165.081
+     - 203.622
+     - 140.979
+     - 175.388
+     - 120.686
+     - 171.753
      - schematic, extracted column
    * - wordline_off_at_sae
      - at most 300
      - mV
-     - 0.166516
-     - 0.167781
-     - 0.643811
-     - 0.262045
-     - 0.147263
+     - 0.118406
+     - 0.20467
+     - 0.57036
+     - 0.178322
+     - 0.159601
      - schematic, extracted column
    * - block_select_margin
      - at least 100
      - ps
-     - 459
-     - 661
-     - 370
-     - 659
-     - 518
+     - 520
+     - 742
+     - 419
+     - 721
+     - 597
      - schematic, extracted column
    * - write_margin
      - at most 0
@@ -607,17 +607,17 @@ Reported figures from the same run:
      - 9.31 mV
      - schematic, extracted column
    * - read access at the 4 ns stretch (read_access_4ns), worst corner
-     - 3.082 ns at ss_cold, met
+     - 3.228 ns at ss_cold, met
      - schematic, extracted column
    * - dependable ratio at the 0.60 stretch (dependable_ratio_60)
-     - 0.630, 23 of 40 samples over 0.60, missed
+     - 0.645, 23 of 40 samples over 0.60, missed
      - schematic, extracted column
    * - supply current at code 7 (supply_current_code7), tt
-     - 258.6 uA
+     - 250.7 uA
      - schematic, extracted column
 
-The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.131 ns, and the macro bench's
-worst normal-mode read at the same code 2.132 ns.
+The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.129 ns, and the macro bench's
+worst normal-mode read at the same code 2.129 ns.
 
 Plots
 -----

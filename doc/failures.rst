@@ -176,6 +176,12 @@ ss_cold and from 182.6 to 125.5 mV at ss_cold_low_rc; trim_step_max fell from 23
 tt and from 176.2 to 155.7 mV at ff_hot_high_rc, and rose from 165.1 to 171.8 mV at sf_cold (4%).
 The word-line edge is 1 to 3 ps shorter everywhere, which brings ss_hot_1v62 from 41.3 to 38.4 ps.
 
+In the CI run of 0668f59 the row reads 248.63 uA (235.75 uA on the one-row pairs, 250.71 uA at
+code 7), no read wrong, and every other row holds where it held. Against the CI run of ca6d7b7 the
+block-select margin rose by 49 to 81 ps, the dependable ratio went from 0.630 to 0.645 (at most
+0.70), the read access at ss_cold from 3.082 to 3.228 ns, and model_split_error at sf_cold from
+9.6 to 13.0% (at most 15), at code 1, the code that the model bench's search settles there.
+
 Wake time taken from Q's power-up
 ---------------------------------
 

@@ -21,7 +21,7 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-The run is `.ci/run` on a clean clone of commit ca6d7b7 (2026-12-25), whose output ends with these
+The run is `.ci/run` on a clean clone of commit 0668f59 (2026-12-26), whose output ends with these
 tables, typed out by `bench/results_table.py` from signoff's `values.csv`; each cell is the worst
 value at that corner, or the range where a row has two bounds. Every block is simulated at
 transistor level; the column is its extraction from the drawn layout (capacitance only) wherever
@@ -41,9 +41,9 @@ fifteen columns' extracted load:
 
 | row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | netlist (signoff) | column |
 |---|---|---|---|---|---|---|---|---|---|
-| column_highspeed_ratio | <= 0.65 |  | 0.572827 | 0.564569 | 0.582646 | 0.550904 | 0.590328 | layout | extracted |
-| column_wordline_edge | <= 40 | ps | 30.01 | 38.54 | 29.39 | 37.13 | 36.81 | layout | extracted |
-| column_pair_skew | <= 5 | ps | 0.03 | 0.04 | 0.03 | 0.03 | 0.03 | layout | extracted |
+| column_highspeed_ratio | <= 0.65 |  | 0.570187 | 0.562723 | 0.580909 | 0.547954 | 0.589195 | layout | extracted |
+| column_wordline_edge | <= 40 | ps | 28.82 | 36.56 | 28.43 | 35.05 | 35.79 | layout | extracted |
+| column_pair_skew | <= 5 | ps | 0.01 | 0.04 | 0.01 | 0.01 | 0.03 | layout | extracted |
 
 column_highspeed_ratio and highspeed_ratio are the time from the selected word line's 50% rise to a
 100 mV bitline split, high-speed over normal mode.
@@ -54,17 +54,17 @@ The macro (`signoff/ardpairsram.toml`):
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic | extracted |
 | function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic | extracted |
-| read_access | <= 6 | ns | 2.132 | 3.082 | 1.679 | 2.764 | 2.629 | schematic | extracted |
-| bitline_split | >= 100 | mV | 358.72 | 279.55 | 323.81 | 225.21 | 402.59 | schematic | extracted |
-| highspeed_ratio | <= 0.65 |  | 0.572893 | 0.564811 | 0.583112 | 0.550933 | 0.590857 | schematic | extracted |
-| dependable_ratio | <= 0.7 |  | 0.630081 |  |  |  |  | schematic | extracted |
+| read_access | <= 6 | ns | 2.129 | 3.228 | 1.677 | 2.76 | 2.614 | schematic | extracted |
+| bitline_split | >= 100 | mV | 334.17 | 371.51 | 304.63 | 212.32 | 333.93 | schematic | extracted |
+| highspeed_ratio | <= 0.65 |  | 0.570369 | 0.562923 | 0.580588 | 0.547918 | 0.589379 | schematic | extracted |
+| dependable_ratio | <= 0.7 |  | 0.645168 |  |  |  |  | schematic | extracted |
 | dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic | extracted |
-| wake | <= 30 | ns | 22.6456 | 24.0668 | 22.0181 | 23.3444 | 23.3616 | schematic | extracted |
-| retention_current | <= 15 | uA |  |  | 1.58564 |  |  | schematic | extracted |
-| supply_current | <= 250 | uA | 242.674 |  |  |  |  | schematic | extracted |
+| wake | <= 30 | ns | 22.6321 | 24.0088 | 22.0127 | 23.4021 | 23.3215 | schematic | extracted |
+| retention_current | <= 15 | uA |  |  | 1.58568 |  |  | schematic | extracted |
+| supply_current | <= 250 | uA | 248.63 |  |  |  |  | schematic | extracted |
 | margin_offset | >= 60 and <= 90 | mV | 76.274 | 74.168 | 72.39 | 63.53 | 68.1 | schematic | extracted |
-| model_agreement | <= 15 | % | 1.04902 | 1.28783 | 1.2314 | 0.134019 | 2.30122 | schematic |  |
-| model_read_access | <= 6 | ns | 2.1082 | 3.0361 | 1.6539 | 2.7571 | 2.5592 | schematic |  |
+| model_agreement | <= 15 | % | 0.989541 | 1.44615 | 1.33314 | 0.0192103 | 2.33785 | schematic |  |
+| model_read_access | <= 6 | ns | 2.1082 | 3.0306 | 1.6534 | 2.7584 | 2.5545 | schematic |  |
 | trim_bench | <= 0 |  | 0 |  |  |  |  | configured |  |
 | trim_cases | >= 9 |  | 9 |  |  |  |  | configured |  |
 | reset_test | <= 0 |  | 0 |  |  |  |  | configured |  |
@@ -77,16 +77,16 @@ The macro (`signoff/ardpairsram.toml`):
 | power_reads | <= 0 | bits | 0 |  |  |  |  | schematic | extracted |
 | retention_data | <= 0 | cells |  |  | 0 |  |  | schematic | extracted |
 | powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
-| wordline_edge | <= 40 | ps | 30.02 | 38.38 | 29.54 | 37.18 | 36.87 | schematic | extracted |
-| pair_skew | <= 5 | ps | 0.03 | 0.04 | 0.03 | 0.03 | 0.04 | schematic | extracted |
-| trim_code0 | <= 60 | mV | -1.17475 | 143.988 | -2.43914 | -1.8556 | 219.079 | schematic | extracted |
-| trim_step_min | >= 80 | mV | 112.25 | 96.301 | 116.808 | 87.731 | 106.78 | schematic | extracted |
-| trim_step_max | <= 150 | mV | 235.028 | 133.788 | 199.581 | 135.213 | 165.081 | schematic | extracted |
-| wordline_off_at_sae | <= 300 | mV | 0.166516 | 0.167781 | 0.643811 | 0.262045 | 0.147263 | schematic | extracted |
-| block_select_margin | >= 100 | ps | 459 | 661 | 370 | 659 | 518 | schematic | extracted |
+| wordline_edge | <= 40 | ps | 28.61 | 36.6 | 28.36 | 35.04 | 35.68 | schematic | extracted |
+| pair_skew | <= 5 | ps | 0.01 | 0.04 | 0.01 | 0.01 | 0.03 | schematic | extracted |
+| trim_code0 | <= 60 | mV | -2.24163 | 96.2035 | -2.50395 | -1.94198 | 161.179 | schematic | extracted |
+| trim_step_min | >= 80 | mV | 119.537 | 111.026 | 119.196 | 87.868 | 115.79 | schematic | extracted |
+| trim_step_max | <= 150 | mV | 203.622 | 140.979 | 175.388 | 120.686 | 171.753 | schematic | extracted |
+| wordline_off_at_sae | <= 300 | mV | 0.118406 | 0.20467 | 0.57036 | 0.178322 | 0.159601 | schematic | extracted |
+| block_select_margin | >= 100 | ps | 520 | 742 | 419 | 721 | 597 | schematic | extracted |
 | write_margin | <= 0 | cells |  |  |  |  | 0 | schematic | extracted |
 | read_upsets_fs_hot | <= 0 | cells |  |  |  | 0 |  | schematic | extracted |
-| model_split_error | <= 15 | % | 8.99992 | 9.07213 | 8.93388 | 8.0948 | 9.61234 | schematic |  |
+| model_split_error | <= 15 | % | 8.15075 | 8.78032 | 8.85465 | 7.12048 | 13.0448 | schematic |  |
 | model_search | <= 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
@@ -103,9 +103,9 @@ Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in 
 listed too (CPU time, below). The crossing corners
 are run outside CI (Crossing corners); three of their rows miss and are listed as well.
 
-Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.082 ns at
-ss_cold); dependable_ratio_60 missed (0.630, 23 of 40 samples over 0.60); sense_offset_sigma
-9.31 mV over 40 samples at tt; supply_current_code7 258.6 uA at tt; column_area 320.33 um2 (the
+Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.228 ns at
+ss_cold); dependable_ratio_60 missed (0.645, 23 of 40 samples over 0.60); sense_offset_sigma
+9.31 mV over 40 samples at tt; supply_current_code7 250.7 uA at tt; column_area 320.33 um2 (the
 column's bounding box). All but column_area hold the extracted column.
 
 ## Running it
@@ -205,42 +205,46 @@ that vlnggen lists them, which `make cosim` checks.
 
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
 run, from its deck's start to its log's last line, or a command bench's start to its end. Each run
-is one thread on a core of its own, six at a time (capped by memory) on 8 cores. This machine is
-slower than the one of the CI run of 24825b8: the supply run of that commit took 12.2 minutes alone
-here against 8.5 there.
+is one thread on a core of its own, six at a time (capped by memory) on 8 cores. The machine ran
+slower than for the CI run of ca6d7b7 the day before: the margin bench, which holds the column
+alone and did not change, took 15.0 against 9.8 CPU-minutes, and the bitline and disturb benches,
+whose decoder changed only in its word-line drivers, 11.2 against 8.0 and 14.0 against 8.5.
 
-The whole CI run took 70 minutes of wall-clock time and its runs 208 CPU-minutes. The planted
-faults took another 41 CPU-minutes and 29 minutes of wall clock after the rows, most of it the model
-bench under the SAE-stage fault (20.5 minutes at sf_cold, 1121 s of it the whole-macro read). That
-misses the aims of 45 minutes and 165 CPU-minutes, and the macro and model benches at 16.7 minutes
-(sf_cold) miss the aim of no run over 12. The time-outs are 90 minutes for the macro, 60 for the
-supply run, 65 for the model and 15 for the wake run, each over three times its longest run in this
-CI run, faults included. What was tried is in Design failures, "Macro bench at trtol 1 without
+The whole CI run took 111 minutes of wall-clock time and its runs 334 CPU-minutes. The planted
+faults took another 60 CPU-minutes and 42 minutes of wall clock after the rows, most of it the model
+bench under the SAE-stage fault (27.9 minutes at sf_cold). That misses the aims of 45 minutes and
+165 CPU-minutes, and the macro bench (25.2 minutes at ss_cold), the supply run (28.9 minutes, which
+now holds the address walk) and the model bench (36.2 minutes at sf_cold, 32 of them the whole-macro
+read, against 3 to 7 minutes at the other corners) miss the aim of no run over 12. The time-outs
+are 90 minutes for the macro, 100 for the supply run, 120 for the model, 20 for the wake and
+retention runs and 15 for the bitline, powerup and column runs, each over three times its longest
+run in this CI run, faults included; those of the supply run, the model, the wake and the retention
+run were raised after it. What was tried is in Design failures, "Macro bench at trtol 1 without
 saying so".
 
 The column's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| column_read | 5 | 7.6 | 1.7 | sf_cold |
-| all | 5 | 7.6 | 1.7 | column_read sf_cold |
+| column_read | 5 | 10.9 | 2.7 | sf_cold |
+| all | 5 | 10.9 | 2.7 | column_read sf_cold |
 
 The macro's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| bitline | 5 | 8.0 | 1.9 | sf_cold |
-| chain | 5 | 24.8 | 9.1 | sf_cold |
-| disturb | 80 | 8.5 | 0.2 | tt_temp_125_vdd_1.62_sample_5 |
-| flow | 1 | 1.4 | 1.4 | tt |
-| macro | 5 | 71.8 | 16.7 | sf_cold |
-| margin | 45 | 9.8 | 0.3 | tt_sample_29 |
-| model | 5 | 32.9 | 16.7 | sf_cold |
-| power | 1 | 13.1 | 13.1 | tt |
-| powerup | 5 | 7.0 | 2.1 | sf_cold |
+| bitline | 5 | 11.2 | 2.8 | sf_cold |
+| chain | 5 | 30.1 | 7.6 | sf_cold |
+| disturb | 80 | 14.0 | 0.3 | fs_hot_sample_25 |
+| flow | 1 | 1.9 | 1.9 | tt |
+| macro | 5 | 107.9 | 25.2 | ss_cold |
+| margin | 45 | 15.0 | 0.4 | tt_sample_9 |
+| model | 5 | 68.9 | 36.2 | sf_cold |
+| power | 1 | 28.9 | 28.9 | tt |
+| powerup | 5 | 11.2 | 3.5 | sf_cold |
 | reset | 1 | 0.0 | 0.0 | tt |
-| retention | 1 | 1.3 | 1.3 | ff_hot |
-| trim_bench | 1 | 0.4 | 0.4 | tt |
-| wake | 5 | 10.8 | 2.5 | ff_hot |
-| write_margin | 40 | 10.7 | 0.3 | sf_cold_sample_28 |
-| all | 200 | 200.6 | 16.7 | macro sf_cold |
+| retention | 1 | 5.0 | 5.0 | ff_hot |
+| trim_bench | 1 | 0.5 | 0.5 | tt |
+| wake | 5 | 25.8 | 5.7 | fs_hot |
+| write_margin | 40 | 13.1 | 0.5 | sf_cold_sample_38 |
+| all | 200 | 333.6 | 36.2 | model sf_cold |
