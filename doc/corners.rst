@@ -65,8 +65,8 @@ schematics. The margin_offset row comes from ``make crossings SIGNOFF_JOBS=2``, 
 run crossings/crossings.toml -j 2``, started on 2026-12-24 at 15:57 UTC in the tree that became the
 commit after 64dc2fc (the plate of the margin-read capacitor on metal3, eight MIM loads a bitline);
 the margin bench holds no decoder, chain or output bit, and it was not rerun. Every other row comes
-from the tree with the row-select lines as the supply of their drivers' first stages (the commit
-after 309c156): ``signoff sim crossings/crossings.toml chain bitline -j 4`` and ``signoff sim
+from the tree with the row-select lines as the supply of their drivers' first stages (commit
+0668f59): ``signoff sim crossings/crossings.toml chain bitline -j 4`` and ``signoff sim
 crossings/crossings.toml disturb powerup -j 6``, one run a corner, on 2026-12-26. Bold figures miss
 their row.
 
