@@ -8,7 +8,7 @@ C {devices/ipin.sym} -160 70 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -160 190 0 0 {name=p2 lab=BOTH}
 C {devices/ipin.sym} -160 530 0 0 {name=p3 lab=BLOCK}
 C {devices/opin.sym} 1280 300 0 0 {name=p4 lab=Y}
-C {devices/opin.sym} 1280 -80 0 0 {name=p7 lab=YB}
+C {devices/opin.sym} 1280 200 0 0 {name=p7 lab=YB}
 C {devices/lab_pin.sym} 960 270 0 0 {name=l10 sig_type=std_logic lab=YB}
 C {devices/iopin.sym} -160 0 0 1 {name=p5 lab=VDDP}
 C {devices/iopin.sym} -160 600 0 1 {name=p6 lab=VSS}

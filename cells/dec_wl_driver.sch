@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -160 300 0 0 {name=p1 lab=PAIRB}
-C {devices/ipin.sym} -160 -120 0 0 {name=p2 lab=SELECT}
-C {devices/ipin.sym} -160 -60 0 0 {name=p7 lab=SELECTB}
+C {devices/ipin.sym} -160 -40 0 0 {name=p2 lab=SELECT}
+C {devices/ipin.sym} 300 530 0 0 {name=p7 lab=SELECTB}
 C {devices/ipin.sym} 1440 530 0 0 {name=p3 lab=CLAMP}
 C {devices/opin.sym} 1800 300 0 0 {name=p4 lab=WL}
 C {devices/iopin.sym} 540 -80 0 1 {name=p5 lab=VDDP}
@@ -18,10 +18,9 @@ C {sky130_fd_pr/nfet3_01v8.sym} 900 410 0 0 {name=M3 L=0.15 W=10 nf=1 mult=1 bod
 C {sky130_fd_pr/pfet3_01v8.sym} 1240 70 0 0 {name=M8 L=0.15 W=40 nf=1 mult=1 body=VDDP ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1240 530 0 0 {name=M7 L=0.15 W=10 nf=1 mult=1 body=VSS ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 360 530 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 530 0 0 {name=l2 sig_type=std_logic lab=SELECTB}
-C {devices/lab_pin.sym} 80 -40 0 0 {name=l1 sig_type=std_logic lab=SELECT}
 C {sky130_fd_pr/nfet3_01v8.sym} 1540 530 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 80 40 80 -40 {}
+N -160 -40 80 -40 {}
 N 80 560 80 600 {}
 N 80 100 80 410 {}
 N 80 410 80 500 {}
@@ -75,7 +74,8 @@ short pulses} 90 558 0 0 0.2 0.2 {}
 T {WL fall delay
 equal to its rise} 550 98 0 0 0.2 0.2 {}
 T {holds an unselected
-row's stage low} 390 558 0 0 0.2 0.2 {}
+row's stage low;
+minimum: leakage only} 390 558 0 0 0.2 0.2 {}
 T {one device: a sharp
 WLB fall} 930 438 0 0 0.2 0.2 {}
 T {far-column rise near 30 ps,
