@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module macro_sequencer #(
-    parameter bit SUPPLY_RUN = 1'b0  // writes and reads alternating: one row, then an address walk, then at code 7
+    parameter bit SUPPLY_RUN = 1'b0  // writes and reads alternating: one row, an address walk, code 7, busy pairs
 ) (
     input  logic        clk,
     input  logic [15:0] qh,          // Q above 70% of the supply
@@ -33,10 +33,12 @@ module macro_sequencer #(
     localparam int SUPPLY_PAIRS = 8;        // write and read pairs of one row at the searched code
     localparam int WALK_PAIRS = 8;          // then pairs that walk the address, at the searched code
     localparam int SUPPLY_PAIRS_CODE7 = 4;  // then pairs of one row at code 7
+    localparam int BUSY_PAIRS = 8;          // then busy pairs, at the searched code
     localparam int SUPPLY_ROWS = 3;
     localparam int WALK_FIRST_STEP = 2 * SUPPLY_PAIRS + 1;
     localparam int SUPPLY_CODE7_STEP = WALK_FIRST_STEP + 2 * WALK_PAIRS;
-    localparam int LAST_STEP = SUPPLY_RUN ? 2 * (SUPPLY_PAIRS + WALK_PAIRS + SUPPLY_PAIRS_CODE7) : 44;
+    localparam int BUSY_FIRST_STEP = SUPPLY_CODE7_STEP + 2 * SUPPLY_PAIRS_CODE7;
+    localparam int LAST_STEP = SUPPLY_RUN ? 2 * (SUPPLY_PAIRS + WALK_PAIRS + SUPPLY_PAIRS_CODE7 + BUSY_PAIRS) : 44;
     localparam real FINISH_DELAY = 1.0;
     localparam int NEVER = 1000;
 
@@ -116,7 +118,21 @@ module macro_sequencer #(
     // eight bits in three accesses, across both blocks. Row 0 holds N from the row pairs, so every
     // read flips Q; the writes of the first two walk pairs find rows 15 and 3 as the search left
     // them, and every later write flips its row.
+    // Busy pairs, after those at code 7: busy pair 0 writes N to row 14 and reads it; then odd
+    // busy pairs write P to row 0 and read row 15 (P since the walk), even ones write N to row 0
+    // and read row 14. The address runs 0, 15, 0, 14, ...: 3.5 bits an access, with A1, A2 and
+    // the block changing on every access, and D holds the word that Q returns. Every read flips
+    // Q, and every write from busy pair 2 on flips row 0; busy pair 1's finds row 0 as code 7
+    // left it.
     localparam logic [3:0] WALK_ROWS [SUPPLY_ROWS] = '{4'd15, 4'd3, 4'd0};
+
+    function automatic step_t busy_step(input int busy, input bit write);
+        if (busy == 0)
+            return '{write ? WRITE : READ, 4'd14, N};
+        if (write)
+            return '{WRITE, 4'd0, busy % 2 == 1 ? P : N};
+        return busy % 2 == 1 ? '{READ, 4'd15, P} : '{READ, 4'd14, N};
+    endfunction
 
     function automatic step_t supply_step(input int step);
         int pair;
@@ -126,6 +142,8 @@ module macro_sequencer #(
             return '{WRITE, 4'd2, P};
         if (step < 0 || step > LAST_STEP)
             return '{IDLE, 4'd0, 16'h0000};
+        if (step >= BUSY_FIRST_STEP)
+            return busy_step((step - BUSY_FIRST_STEP) / 2, step % 2 == 1);
         if (step >= WALK_FIRST_STEP && step < SUPPLY_CODE7_STEP) begin
             walk = (step - WALK_FIRST_STEP) / 2;
             return step % 2 == 1
@@ -247,6 +265,7 @@ module macro_sequencer #(
     assign a = searching ? search_a : upcoming.access != IDLE ? upcoming.address : held_a;
     assign d = searching ? search_d : upcoming.access == WRITE ? upcoming.word : held_d;
     assign mr = searching ? search_mr : 1'b0;
-    assign trim = searching ? search_trim : SUPPLY_RUN && step >= SUPPLY_CODE7_STEP ? 3'd7 : fuse_code;
+    assign trim = searching ? search_trim
+                : SUPPLY_RUN && step >= SUPPLY_CODE7_STEP && step < BUSY_FIRST_STEP ? 3'd7 : fuse_code;
 
 endmodule

@@ -1,13 +1,14 @@
 ardpairsram supply current, normal-mode writes and reads alternating at 50 MHz
 * Edge k of CLK is at 10 ns + 20 ns * k. The sequencer, built for the supply run, runs the trim search
 * from edge 2. From the edge after the search's last access it writes row 2 (schedule step 0), then
-* alternates writes and reads at the searched code: eight pairs that write row k mod 3 and read it
-* back (steps 1..16), then eight pairs that walk the address 15, 0, 3, writing one row and reading
-* another, across both blocks (steps 17..32). Four row pairs at code 7 follow (steps 33..40). Both
-* blocks are in normal mode. Each read flips every bit of Q, and each write in a window every cell
-* of its row: the walk's window starts after its first two pairs, whose writes find rows 15 and 3
-* as the search left them. The macro has a supply of its own, so the host's buffers stay out of
-* the figure.
+* alternates writes and reads: eight pairs that write row k mod 3 and read it back (steps 1..16),
+* then eight pairs that walk the address 15, 0, 3, writing one row and reading another, across both
+* blocks (steps 17..32), at the searched code; four row pairs at code 7 (steps 33..40); and eight
+* busy pairs at the searched code (steps 41..56), which after a first pair on row 14 write row 0 and
+* read rows 15 and 14 in turn, changing the address by 3.5 bits an access. Both blocks are in normal
+* mode. Each read flips every bit of Q, and each write in a window every cell of its row: the walk's
+* window and the busy pairs' start after their first two pairs. The macro has a supply of its own,
+* so the host's buffers stay out of the figure.
 
 * Device bypass skips the latent array between accesses and reltol 2e-3 trims the steps. In a
 * 110 ns macro run at tt these took 181 s to 102 s, and against the reference (reltol 1e-3, 50 ps
@@ -33,9 +34,9 @@ save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 * step limit, the deck read 0.3 to 0.7 uA high at tt.
 set xtrtol=7
 stop when time > 45n
-tran 0.2n 1400n 0 1n
+tran 0.2n 1700n 0 1n
 
-* The schedule ends by edge 65 even after a failed search.
+* The schedule ends by edge 81 even after a failed search.
 unset xtrtol
 delete all
 stop when v(finished) > 0.6
@@ -46,7 +47,7 @@ meas tran v_supply find v(vdd) at=5n
 echo "rec v_supply $&v_supply"
 let half = v_supply/2
 let t_end = time[length(time) - 1]
-let stopped = t_end lt 1400n
+let stopped = t_end lt 1700n
 echo "rec stopped $&stopped"
 
 * SEQUENCER STATUS AT THE END
@@ -64,11 +65,11 @@ echo "rec first_edge $&first"
 
 * SUPPLY, EACH PHASE
 * from just after an edge to just after a later one: the row pairs at the searched code (steps 1
-* to 17), the walk after its first two pairs (steps 21 to 33) and the row pairs at code 7 (steps
-* 33 to 41)
-compose from_steps values 1 21 33
-compose to_steps values 17 33 41
-foreach phase 0 1 2
+* to 17), the walk after its first two pairs (steps 21 to 33), the row pairs at code 7 (steps
+* 33 to 41) and the busy pairs after their first two (steps 45 to 57)
+compose from_steps values 1 21 33 45
+compose to_steps values 17 33 41 57
+foreach phase 0 1 2 3
   let rising = first + 1 + from_steps[$phase]
   let t_from = 1e99
   meas tran t_from when v(clk)=$&half rise=$&rising
@@ -83,7 +84,7 @@ foreach phase 0 1 2
 end
 
 * READ DATA, sampled at the edge after each read
-foreach pair 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+foreach pair 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
   let rising = first + 4 + 2 * $pair
   let t_sample = 1e99
   meas tran t_sample when v(clk)=$&half rise=$&rising

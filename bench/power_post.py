@@ -1,15 +1,16 @@
-"""Figures of the power bench: supply current at the searched code, on one row at a time and on
-an address walk, and at code 7, and the reads it checks."""
+"""Figures of the power bench: supply current at the searched code on one row at a time, on an
+address walk and on busy pairs, and at code 7, and the reads it checks."""
 
 import records
 from macro_post import level, number
 
-PAIRS, BITS = 20, 16  # eight row pairs and eight walk pairs at the searched code, then four at code 7
-PHASES = ("row pairs at the searched code", "address walk at the searched code", "row pairs at code 7")
+PAIRS, BITS = 28, 16  # eight row pairs and eight walk pairs at the searched code, four at code 7, eight busy pairs
+PHASES = ("row pairs at the searched code", "address walk at the searched code", "row pairs at code 7",
+          "busy pairs at the searched code")
 
 
 def expected(pair):
-    # the three parts of the schedule each start with N
+    # every read flips Q, from N on the first
     return 0xAAAA if pair % 2 == 0 else 0x5555
 
 
@@ -36,11 +37,13 @@ def compute(found):
         raise records.RecordError("the run stopped before the schedule finished")
     if not level(found, "done", supply) or level(found, "fail", supply):
         raise records.RecordError("the trim search settled no code")
+    searched = [current_ua(found, phase) for phase in (0, 1, 3)]
     return {
         "code": number(found, "fuse", 3, supply),
-        "i_rows_ua": current_ua(found, 0),
-        "i_walk_ua": current_ua(found, 1),
-        "i_avg_ua": max(current_ua(found, 0), current_ua(found, 1)),
+        "i_rows_ua": searched[0],
+        "i_walk_ua": searched[1],
+        "i_busy_ua": searched[2],
+        "i_avg_ua": max(searched),
         "i_code7_ua": current_ua(found, 2),
         "read_errors": read_errors(found),
     }

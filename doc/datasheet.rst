@@ -178,12 +178,19 @@ extracted column" is a transistor-level run in which every block is its schemati
 its extraction from the drawn layout (capacitance only). The model rows come from the real-number
 model, whose figures come from block runs at that corner. The dependable rows are the worst of 40
 mismatch samples at tt, 125 C and 1.62 V, and write_margin and read_upsets_fs_hot count errors over
-40 samples at their corners. supply_current is the worse of two means of VDD current, in normal mode at the searched code, with
-20 fF on each Q and the host's buffers on a supply of their own: eight write and read pairs that
-each write a row of 0 to 2 in block 0 and read it back, and six pairs of an address walk over rows
-15, 0 and 3, in which each pair writes one row and reads the row that the pair before wrote, so
-that every access changes the address, by eight bits in three accesses, across both blocks. In
-both, every write flips all sixteen cells of its row and every read flips every bit of Q.
+40 samples at their corners. supply_current is the worst of three means of VDD current, in normal mode at the searched code,
+with 20 fF on each Q and the host's buffers on a supply of their own: eight write and read pairs
+that each write a row of 0 to 2 in block 0 and read it back; six pairs of an address walk over
+rows 15, 0 and 3, in which each pair writes one row and reads the row that the pair before wrote,
+so that every access changes the address, by eight bits in three accesses, across both blocks;
+and six busy pairs that write row 0 and read rows 15 and 14 in turn, so that the address changes
+by fourteen bits in four accesses, with A1, A2 and the block changing on every access (Design
+failures, "Supply current on the busiest address order", says why this order). In all three,
+every write flips all sixteen cells of its row and every read flips every bit of Q.
+
+On the busy pairs the row fails: 251.63 uA at tt (`signoff sim signoff/ardpairsram.toml power
+--corner tt`, schematic blocks, extracted column); the table's figure is from the CI run before
+they were added, and the row is on the pending list.
 
 The column alone, its word lines from the decoder's schematics and the other fifteen columns'
 extracted load:

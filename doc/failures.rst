@@ -182,6 +182,24 @@ block-select margin rose by 49 to 81 ps, the dependable ratio went from 0.630 to
 0.70), the read access at ss_cold from 3.082 to 3.228 ns, and model_split_error at sf_cold from
 9.6 to 13.0% (at most 15), at code 1, the code that the model bench's search settles there.
 
+Supply current on the busiest address order
+-------------------------------------------
+
+The walk changes the address by eight bits in three accesses, and the row passed on it with 1.4 uA
+to spare. Orders that change it more often exist: writing row 0 and reading rows 15 and 7 in turn
+changes it by fourteen bits in four. A scratch search (not committed) over every periodic order of
+up to eight accesses on up to five rows, writes and reads alternating, every write flipping its row
+and every read flipping Q, found none above 3.5 bits an access. Weighted by what each bit's change
+drew in scratch runs of the macro (A0: 1.4 uA in its flip-flop, 1.8 in its address buffer and 5.0
+in the row selects; A1: 1.4, 1.9 and 1.8 in the pair decode; A3: 1.4, 3.7, 5.3 and 1.7), it ranked
+first the order that writes row 0 and reads rows 15 and 14, on which A1, A2 and the block change
+on every access. The scratch runs are copies of the supply run's macro with VDDP split by block and
+by decoder group, host inputs from PWL sources, at tt (not committed): that order drew 251.69 uA,
+rows 15 and 7 250.44 uA and row 0 alone 231.39 uA. The power bench now ends with eight busy pairs on
+that order, six of them measured: 251.63 uA on the design as it was (`signoff sim ... power
+--corner tt`), no read wrong. The code-7 pairs' window now ends just after an edge that starts an
+access, as the other windows do, and reads 252.34 uA where it read 250.71 uA.
+
 Wake time taken from Q's power-up
 ---------------------------------
 

@@ -7,10 +7,12 @@ module macro_sequencer_tb;
     localparam int CASES = 12;
     localparam int LAST_EDGE = 72;
     localparam int NONE = 8;
-    localparam int SUPPLY_LAST_STEP = 40;  // a write to row 2, then twenty write and read pairs
+    localparam int SUPPLY_LAST_STEP = 56;  // a write to row 2, then 28 write and read pairs
     localparam int WALK_FIRST_STEP = 17;   // eight pairs that walk the address
     localparam int SUPPLY_CODE7_STEP = 33;
+    localparam int BUSY_FIRST_STEP = 41;   // eight busy pairs at the searched code
     localparam int WALK_ADDRESSES [3] = '{15, 0, 3};
+    localparam int BUSY_ADDRESSES [4] = '{0, 15, 0, 14};  // from busy pair 1 on
 
     // CASES
     // The schedule's step 0 is on edge 7 + 2 * THRESHOLD once the search is done, and on
@@ -21,7 +23,7 @@ module macro_sequencer_tb;
         NO_FAULT, NO_FAULT, WRONG_ADDRESS, SWAPPED_PATTERN, NO_FAULT
     };
     localparam int FAULT_EDGES [CASES] = '{0, 0, 0, 33, 10, 55, 52, 0, 0, 0, 0, 0};
-    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 20};
+    localparam int GOOD_READS [CASES] = '{24, 24, 24, 23, 24, 23, 23, 0, 0, 16, 8, 28};
     localparam int FUSE_CODES [CASES] = '{3, 1, 7, 3, 3, 3, 3, 7, 7, 3, 3, 3};
     localparam bit FAILS [CASES] = '{0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0};
     localparam int FIRST_EDGES [CASES] = '{11, 7, 19, 11, 11, 11, 11, 21, 21, 11, 11, 11};
@@ -136,16 +138,22 @@ module macro_sequencer_tb;
                 if (step >= 1 && step <= SUPPLY_LAST_STEP) begin
                     expect_value("ce", int'(ce), 1);
                     expect_value("we", int'(we), int'(step % 2 == 1));
-                    if (step >= WALK_FIRST_STEP && step < SUPPLY_CODE7_STEP)
+                    if (step >= BUSY_FIRST_STEP + 2)
+                        expect_value("address", int'(a), BUSY_ADDRESSES[(step - BUSY_FIRST_STEP - 2) % 4]);
+                    else if (step >= BUSY_FIRST_STEP)
+                        expect_value("address", int'(a), 14);
+                    else if (step >= WALK_FIRST_STEP && step < SUPPLY_CODE7_STEP)
                         expect_value("address", int'(a), WALK_ADDRESSES[(step - WALK_FIRST_STEP) % 3]);
                     else if (step >= SUPPLY_CODE7_STEP)
                         expect_value("address", int'(a), ((step - 1) / 2 - 8) % 3);
                     else
                         expect_value("address", int'(a), (step - 1) / 2 % 3);
                     // each write flips its whole row and each read all of Q, but for the first
-                    // writes of rows 15 and 3, which the search left as they were
+                    // writes of rows 15 and 3, which the search left as they were, and the first
+                    // two writes of the busy pairs
                     kept = we ? d ~^ written[a] : written[a] ~^ last_read;
-                    if (!(we && (step == WALK_FIRST_STEP || step == WALK_FIRST_STEP + 2)))
+                    if (!(we && (step == WALK_FIRST_STEP || step == WALK_FIRST_STEP + 2
+                                 || step == BUSY_FIRST_STEP || step == BUSY_FIRST_STEP + 2)))
                         expect_value(we ? "bits kept by the write" : "bits kept on Q", int'(kept), 0);
                 end
             end else begin
@@ -155,7 +163,8 @@ module macro_sequencer_tb;
             end
             if (step >= 0) begin
                 expect_value("mr", int'(mr), 0);
-                expect_value("trim", int'(trim), SUPPLY_RUNS[i] && step >= SUPPLY_CODE7_STEP ? 7 : FUSE_CODES[i]);
+                expect_value("trim", int'(trim),
+                             SUPPLY_RUNS[i] && step >= SUPPLY_CODE7_STEP && step < BUSY_FIRST_STEP ? 7 : FUSE_CODES[i]);
                 expect_value("done", int'(done), int'(!FAILS[i]));
                 expect_value("fail", int'(fail), int'(FAILS[i]));
                 expect_value("fuse_code", int'(fuse_code), FUSE_CODES[i]);

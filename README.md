@@ -91,14 +91,22 @@ The macro (`signoff/ardpairsram.toml`):
 | model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 
-supply_current is the worse of two means of VDD current, in normal mode at the searched code, with
-20 fF on each Q and the host's buffers on a supply of their own: eight write and read pairs that
-each write a row of 0 to 2 in block 0 and read it back, and six pairs of an address walk over rows
-15, 0 and 3, in which each pair writes one row and reads the row that the pair before wrote, so
-that every access changes the address, by eight bits in three accesses, across both blocks. In
-both, every write flips all sixteen cells of its row and every read flips every bit of Q.
+supply_current is the worst of three means of VDD current, in normal mode at the searched code,
+with 20 fF on each Q and the host's buffers on a supply of their own: eight write and read pairs
+that each write a row of 0 to 2 in block 0 and read it back; six pairs of an address walk over
+rows 15, 0 and 3, in which each pair writes one row and reads the row that the pair before wrote,
+so that every access changes the address, by eight bits in three accesses, across both blocks;
+and six busy pairs that write row 0 and read rows 15 and 14 in turn, so that the address changes
+by fourteen bits in four accesses, with A1, A2 and the block changing on every access (Design
+failures, "Supply current on the busiest address order", says why this order). In all three,
+every write flips all sixteen cells of its row and every read flips every bit of Q.
 
-Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
+On the busy pairs the row fails: 251.63 uA at tt (`signoff sim signoff/ardpairsram.toml power
+--corner tt`, schematic blocks, extracted column); the table's figure is from the CI run before
+they were added, and the row is on the pending list.
+
+Unmet and on the pending list: supply_current on the busy pairs (above), and trim_code0 and
+trim_step_max (the analysis is in Design failures,
 "Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs"). The run-time targets of half the CPU time and no run over 12 minutes are missed and
 listed too (CPU time, below). The crossing corners
 are run outside CI (Crossing corners); three of their rows miss and are listed as well.
