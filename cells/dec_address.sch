@@ -13,10 +13,10 @@ C {devices/lab_pin.sym} -40 320 0 0 {name=l0 lab=VSS}
 C {devices/lab_pin.sym} -40 440 0 0 {name=l1 lab=VDDP}
 C {sky130_fd_pr/pfet3_01v8.sym} 60 70 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 60 250 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 360 70 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 body=VDDP ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 360 250 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 body=VSS ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 360 510 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 body=VDDP ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 360 690 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 body=VSS ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 360 70 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 250 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 360 510 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 360 690 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -160 0 80 0 {}
 N 80 0 380 0 {}
 N 380 0 440 0 {}
@@ -62,8 +62,9 @@ T {twice the n} 90 98 0 0 0.2 0.2 {}
 T {input stage:
 minimum load on A} 90 278 0 0 0.2 0.2 {}
 T {twice the n} 390 98 0 0 0.2 0.2 {}
-T {drives a 50 um
-address line} 390 278 0 0 0.2 0.2 {}
+T {drives a 50 um line of
+small gates, settled
+before WLEN} 390 278 0 0 0.2 0.2 {}
 T {twice the n} 390 538 0 0 0.2 0.2 {}
 T {matches the true
 line's driver} 390 718 0 0 0.2 0.2 {}

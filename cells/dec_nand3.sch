@@ -10,12 +10,12 @@ C {devices/ipin.sym} -200 490 0 0 {name=p3 lab=C}
 C {devices/opin.sym} 880 140 0 0 {name=p4 lab=Y}
 C {devices/iopin.sym} -200 0 0 1 {name=p5 lab=VDDP}
 C {devices/iopin.sym} -200 560 0 1 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 40 70 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 280 70 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 520 70 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 660 250 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 body=VSS ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 660 370 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 body=VSS ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 660 490 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 body=VSS ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 40 70 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 70 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 520 70 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 250 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 370 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 660 490 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 body=VSS ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 60 40 60 0 {}
 N 300 40 300 0 {}
 N 540 40 540 0 {}
@@ -48,10 +48,12 @@ N 540 0 740 0 {}
 N -200 560 680 560 {}
 N 680 560 740 560 {}
 N 680 140 880 140 {}
-T {as the inverter p} 70 98 0 0 0.2 0.2 {}
+T {minimum: one small
+inverter behind it} 70 98 0 0 0.2 0.2 {}
 T {as M4} 310 98 0 0 0.2 0.2 {}
 T {as M4} 550 98 0 0 0.2 0.2 {}
-T {three in series:
-about 2.4x the inverter n} 690 278 0 0 0.2 0.2 {}
+T {three in series, minimum:
+the gate is on each address
+line four times} 690 278 0 0 0.2 0.2 {}
 T {as M1} 690 398 0 0 0.2 0.2 {}
 T {as M1} 690 518 0 0 0.2 0.2 {}

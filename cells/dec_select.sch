@@ -12,9 +12,9 @@ C {devices/opin.sym} 1280 200 0 0 {name=p7 lab=YB}
 C {devices/lab_pin.sym} 960 270 0 0 {name=l10 sig_type=std_logic lab=YB}
 C {devices/iopin.sym} -160 0 0 1 {name=p5 lab=VDDP}
 C {devices/iopin.sym} -160 600 0 1 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 70 0 0 {name=M4 L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 190 0 0 {name=M5 L=0.15 W=1.68 nf=1 mult=1 body=VDDP ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 680 70 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 body=VDDP ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 70 0 0 {name=M4 L=0.15 W=0.65 nf=1 mult=1 body=VDDP ad=0.1885 pd=1.88 as=0.1885 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 190 0 0 {name=M5 L=0.15 W=0.65 nf=1 mult=1 body=VDDP ad=0.1885 pd=1.88 as=0.1885 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 680 70 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 body=VDDP ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 200 370 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1 body=VSS ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 440 370 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 body=VSS ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 440 530 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 body=VSS ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -67,9 +67,11 @@ N 1040 0 1100 0 {}
 N -160 600 460 600 {}
 N 460 600 1040 600 {}
 N 1040 600 1100 600 {}
-T {two in series} 230 98 0 0 0.2 0.2 {}
+T {two in series,
+small on A0} 230 98 0 0 0.2 0.2 {}
 T {as M4} 230 218 0 0 0.2 0.2 {}
-T {block off} 710 98 0 0 0.2 0.2 {}
+T {block off: static,
+minimum on A3} 710 98 0 0 0.2 0.2 {}
 T {row select: pulls down
 the output p's 12 um gate} 230 398 0 0 0.2 0.2 {}
 T {as M1} 470 398 0 0 0.2 0.2 {}

@@ -65,10 +65,9 @@ schematics. The margin_offset row comes from ``make crossings SIGNOFF_JOBS=2``, 
 run crossings/crossings.toml -j 2``, started on 2026-12-24 at 15:57 UTC in the tree that became the
 commit after 64dc2fc (the plate of the margin-read capacitor on metal3, eight MIM loads a bitline);
 the margin bench holds no decoder, chain or output bit, and it was not rerun. Every other row comes
-from the tree with the row-select lines as the supply of their drivers' first stages (commit
-0668f59): ``signoff sim crossings/crossings.toml chain bitline -j 4`` and ``signoff sim
-crossings/crossings.toml disturb powerup -j 6``, one run a corner, on 2026-12-26. Bold figures miss
-their row.
+from the tree with the lighter address and row-select gates (the commit after fff6358):
+``signoff sim crossings/crossings.toml chain``, ``bitline``, ``disturb`` and ``powerup``, one run a
+bench and a corner, on 2026-12-26. Bold figures miss their row.
 
 .. list-table::
    :header-rows: 1
@@ -118,37 +117,37 @@ their row.
    * - pair_skew
      - at most 5
      - ps
-     - 0.00
+     - 0.01
      - 0.03
      - 0.04
      - 0.01
    * - trim_code0
      - at most 60
      - mV
-     - -2.0
-     - -2.3
-     - **125.5**
-     - -2.1
+     - -2.2
+     - -2.2
+     - **134.9**
+     - -2.2
    * - trim_step_min
      - at least 80
      - mV
-     - 95.4
-     - 96.2
-     - 124.3
-     - 109.1
+     - 101.6
+     - 96.3
+     - 117.5
+     - 108.5
    * - trim_step_max
      - at most 150
      - mV
-     - 140.5
-     - 142.9
-     - 149.5
-     - **155.7**
+     - 141.5
+     - 144.5
+     - 147.9
+     - **155.6**
    * - wordline_off_at_sae
      - at most 300
      - mV
-     - 0.57
+     - 0.54
      - 0.11
-     - 0.19
+     - 0.15
      - 0.70
    * - powerup_first_read
      - 0
@@ -160,10 +159,10 @@ their row.
 
 Three rows miss. Each stays in the crossing configuration and is listed in signoff/pending with
 these figures. trim_code0 and trim_step_max miss at the locked corners too (Design failures, "Trim
-steps outside the budget"). With the row-select change both fell (from 182.6 to 125.5 mV at code
-0 at ss_cold_low_rc, and from 164.6, 162.3 and 176.2 mV to 140.5, 142.9 and 155.7 mV for the
-largest step), and the word-line edge at ss_hot_1v62 went from 41.3 to 38.4 ps (Design failures,
-"Supply current on an address walk"). The margin-read offset is treated below.
+steps outside the budget"). With the lighter address and row-select gates code 0 at ss_cold_low_rc
+went from 125.5 to 134.9 mV and the largest step from 140.5, 142.9, 149.5 and 155.7 mV to 141.5,
+144.5, 147.9 and 155.6 mV (Design failures, "Supply current on the busiest address order"). The
+margin-read offset is treated below.
 
 An earlier run of the schematic at commit 64dc2fc (six legs, the estimated wire loads) had the
 smallest step at 70.6 mV at ss_hot_1v62; the two sections that follow come from it.

@@ -188,9 +188,10 @@ by fourteen bits in four accesses, with A1, A2 and the block changing on every a
 failures, "Supply current on the busiest address order", says why this order). In all three,
 every write flips all sixteen cells of its row and every read flips every bit of Q.
 
-On the busy pairs the row fails: 251.63 uA at tt (`signoff sim signoff/ardpairsram.toml power
---corner tt`, schematic blocks, extracted column); the table's figure is from the CI run before
-they were added, and the row is on the pending list.
+The table's supply_current figure is from the CI run of 0668f59, before the busy pairs were
+added. With the lighter address and row-select gates the power bench gives 248.81 uA on the busy
+pairs, 246.61 uA on the walk and 235.19 uA on the row pairs at tt (`signoff sim
+signoff/ardpairsram.toml power --corner tt`, schematic blocks, extracted column).
 
 The column alone, its word lines from the decoder's schematics and the other fifteen columns'
 extracted load:

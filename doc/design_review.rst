@@ -267,3 +267,8 @@ held for the plan, with the fix that the design carries and the test or run that
      - low
      - Each row-select line supplies its drivers' first stages, so only the selected row's switches.
      - power bench, address walk; row supply_current.
+   * - R37
+     - Writes and reads that change A1, A2 and the block on every access drew 251.6 uA at tt.
+     - low
+     - Smaller gates on the address and row-select lines, none in the word-line pulse's path.
+     - power bench, busy pairs; row supply_current.

@@ -200,6 +200,45 @@ that order, six of them measured: 251.63 uA on the design as it was (`signoff si
 --corner tt`), no read wrong. The code-7 pairs' window now ends just after an edge that starts an
 access, as the other windows do, and reads 252.34 uA where it read 250.71 uA.
 
+Cause, from the same scratch runs: current that grows with each address bit that changes. Against
+row 0 alone, the busy order drew 4.7 uA more in the address flip-flops, 8.3 uA more in the address
+buffers and their lines, 5.4 uA more in the row selects (their outputs and the keepers' complement
+switch whenever A0 or the block changes) and 1.7 uA more in the pair decode; the array, the delay
+chain, the block lines and the word-line drivers moved by 0.4 uA or less.
+
+Fix, the second attempt at this row's address cost: smaller gates on the lines that an address
+change switches. The pair decode's NAND3 goes from 0.84 um PMOS and 1 um NMOS to 0.42 and 0.42 um,
+so A1 to A3 each drive 3.4 um of its gates in place of 7.4; the address buffers' line drivers go
+from 2 and 1 um to 0.84 and 0.42 um; the row select's A and BOTH PMOS go from 1.68 to 0.65 um and
+its BLOCK PMOS from 0.84 to 0.42 um. Its NMOS, which hold the output PMOS on while that PMOS feeds
+the selected row's first stage, stay at 1.68 um. Three further changes were tried in this attempt
+and left out, as each moved a trim figure that holds over its limit:
+
+- the row select's output PMOS at 9 um in place of 12 (0.5 uA less in the scratch runs): the chain
+  bench's first trim step at ss_cold went from within the budget to 171.0 mV;
+- the block driver's BLOCK PMOS at 0.84 um in place of 2 (about 0.3 uA less), whose drain is on the
+  driver's inner node, in the pulse's path: the first step at the crossing ss_cold_low_rc went from
+  149.5 to 158.5 mV;
+- the row select's NMOS at 0.65 um as well: 150.2 mV there.
+
+Code 0 at that crossing is a part-pulse, and its split moved by up to 10 mV with the static sizes
+alone (chain deck rerun on copies of its netlist: 125.5 mV with the old decoder, 134.9 mV with
+the new NAND3 and address buffers), so a first step within a few millivolts of 150 mV, as there,
+can move either way with any change to the decoder.
+
+Power run at tt after the fix (`signoff sim ... power --corner tt`): 248.81 uA on the busy pairs,
+246.61 uA on the walk, 235.19 uA on the row pairs and 251.68 uA at code 7, no read wrong, so the
+row holds by 1.19 uA on the worst order found. The weighted search, with weights from scratch
+runs of a version with the 9 um output PMOS (A0 6.9 uA a change, A3 10.2 uA), still ranks the busy
+order first. In scratch runs of the busy pairs of rows 15 and 7, which change A0 within a block,
+at ss_cold, fs_hot and sf_cold with the row select's small devices at 1 um, and at ss_cold with
+them at 0.65 um as now (its NMOS too), no unselected word line rose above 15 mV, so each old row
+select falls in time, and every read was right. The crossing
+corners were rerun on the fixed design (Crossing corners): the largest trim step holds at the
+three crossings where it held, code 0 at ss_cold_low_rc went from 125.5 to 134.9 mV (7.5%, within
+a tenth), and the word-line edge, the dependable ratio and the power-up read are as they were. The
+locked corners are in the CI run that the README names.
+
 Wake time taken from Q's power-up
 ---------------------------------
 

@@ -101,12 +101,12 @@ by fourteen bits in four accesses, with A1, A2 and the block changing on every a
 failures, "Supply current on the busiest address order", says why this order). In all three,
 every write flips all sixteen cells of its row and every read flips every bit of Q.
 
-On the busy pairs the row fails: 251.63 uA at tt (`signoff sim signoff/ardpairsram.toml power
---corner tt`, schematic blocks, extracted column); the table's figure is from the CI run before
-they were added, and the row is on the pending list.
+The table's supply_current figure is from the CI run of 0668f59, before the busy pairs were
+added. With the lighter address and row-select gates the power bench gives 248.81 uA on the busy
+pairs, 246.61 uA on the walk and 235.19 uA on the row pairs at tt (`signoff sim
+signoff/ardpairsram.toml power --corner tt`, schematic blocks, extracted column).
 
-Unmet and on the pending list: supply_current on the busy pairs (above), and trim_code0 and
-trim_step_max (the analysis is in Design failures,
+Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
 "Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs"). The run-time targets of half the CPU time and no run over 12 minutes are missed and
 listed too (CPU time, below). The crossing corners
 are run outside CI (Crossing corners); three of their rows miss and are listed as well.
@@ -224,7 +224,7 @@ bench under the SAE-stage fault (27.9 minutes at sf_cold). That misses the aims 
 165 CPU-minutes, and the macro bench (25.2 minutes at ss_cold), the supply run (28.9 minutes, which
 now holds the address walk) and the model bench (36.2 minutes at sf_cold, 32 of them the whole-macro
 read, against 3 to 7 minutes at the other corners) miss the aim of no run over 12. The time-outs
-are 90 minutes for the macro, 100 for the supply run, 120 for the model, 20 for the wake and
+are 90 minutes for the macro, 120 for the supply run and the model, 20 for the wake and
 retention runs and 15 for the bitline, powerup and column runs, each over three times its longest
 run in this CI run, faults included; those of the supply run, the model, the wake and the retention
 run were raised after it. What was tried is in Design failures, "Macro bench at trtol 1 without
