@@ -163,13 +163,13 @@ columns' load taken from the extraction, for the decode delay, the word-line wid
 the delay to SAE. It then runs the trim search around the model to settle a code, and reads the
 whole macro at that code. Two rows compare the model with that read: model_agreement (the access)
 and model_split_error (the far column's split at SAE). In the CI run of the figure tables below
-they gave 0.02 to 2.3% and 7.1 to 13.0% over the five corners, the model's split higher than the
+they gave 0.04 to 2.5% and 6.8 to 11.1% over the five corners, the model's split higher than the
 transistors' at every corner.
 
 Figures
 -------
 
-Every figure below is from one run, ``.ci/run`` on a clean clone of commit 0668f59 (2026-12-26),
+Every figure below is from one run, ``.ci/run`` on a clean clone of commit 6f1a3c5 (2026-12-26),
 typed out from signoff's ``values.csv`` by ``bench/results_table.py``. Each cell is the worst value
 at that corner, or the range where a row has two bounds. The corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C, high resistance and capacitance), ff_hot (1.98 V, 125 C, low), fs_hot (1.62 V, 125 C)
@@ -188,10 +188,8 @@ by fourteen bits in four accesses, with A1, A2 and the block changing on every a
 failures, "Supply current on the busiest address order", says why this order). In all three,
 every write flips all sixteen cells of its row and every read flips every bit of Q.
 
-The table's supply_current figure is from the CI run of 0668f59, before the busy pairs were
-added. With the lighter address and row-select gates the power bench gives 248.81 uA on the busy
-pairs, 246.61 uA on the walk and 235.19 uA on the row pairs at tt (`signoff sim
-signoff/ardpairsram.toml power --corner tt`, schematic blocks, extracted column).
+In this run the busy pairs give 248.81 uA, the walk 246.61 uA and the row pairs 235.19 uA, so the
+row holds by 1.19 uA.
 
 The column alone, its word lines from the decoder's schematics and the other fifteen columns'
 extracted load:
@@ -212,27 +210,27 @@ extracted load:
        split, high-speed over normal mode)
      - at most 0.65
      -
-     - 0.570187
+     - 0.570303
      - 0.562723
-     - 0.580909
-     - 0.547954
-     - 0.589195
+     - 0.58076
+     - 0.547853
+     - 0.589358
      - extracted column alone
    * - column_wordline_edge
      - at most 40
      - ps
      - 28.82
-     - 36.56
-     - 28.43
-     - 35.05
-     - 35.79
+     - 36.58
+     - 28.42
+     - 35.06
+     - 35.82
      - extracted column alone
    * - column_pair_skew
      - at most 5
      - ps
-     - 0.01
+     - 0.02
      - 0.04
-     - 0.01
+     - 0
      - 0.01
      - 0.03
      - extracted column alone
@@ -272,34 +270,34 @@ The macro:
    * - read_access
      - at most 6
      - ns
-     - 2.129
-     - 3.228
-     - 1.677
-     - 2.76
-     - 2.614
+     - 2.127
+     - 3.074
+     - 1.679
+     - 2.758
+     - 2.613
      - schematic, extracted column
    * - bitline_split
      - at least 100
      - mV
-     - 334.17
-     - 371.51
-     - 304.63
-     - 212.32
-     - 333.93
+     - 326.65
+     - 238.78
+     - 304.02
+     - 212.18
+     - 322.55
      - schematic, extracted column
    * - highspeed_ratio (the same ratio in the whole macro)
      - at most 0.65
      -
      - 0.570369
-     - 0.562923
-     - 0.580588
-     - 0.547918
-     - 0.589379
+     - 0.562879
+     - 0.580674
+     - 0.54802
+     - 0.589311
      - schematic, extracted column
    * - dependable_ratio
      - at most 0.7
      -
-     - 0.645168
+     - 0.645133
      -
      -
      -
@@ -317,11 +315,11 @@ The macro:
    * - wake
      - at most 30
      - ns
-     - 22.6321
-     - 24.0088
-     - 22.0127
-     - 23.4021
-     - 23.3215
+     - 22.6513
+     - 24.1225
+     - 22.0046
+     - 23.4012
+     - 23.3856
      - schematic, extracted column
    * - retention_current
      - at most 15
@@ -335,7 +333,7 @@ The macro:
    * - supply_current
      - at most 250
      - uA
-     - 248.63
+     - 248.807
      -
      -
      -
@@ -353,29 +351,29 @@ The macro:
    * - model_agreement
      - at most 15
      - %
-     - 0.989541
-     - 1.44615
-     - 1.33314
-     - 0.0192103
-     - 2.33785
+     - 1.0424
+     - 1.39439
+     - 1.36298
+     - 0.0398637
+     - 2.45413
      - model against a whole-macro read
    * - model_read_access
      - at most 6
      - ns
-     - 2.1082
-     - 3.0306
-     - 1.6534
-     - 2.7584
-     - 2.5545
+     - 2.1075
+     - 3.0316
+     - 1.6529
+     - 2.7583
+     - 2.551
      - model, from block runs
    * - model_split_error
      - at most 15
      - %
-     - 8.15075
-     - 8.78032
-     - 8.85465
-     - 7.12048
-     - 13.0448
+     - 6.75394
+     - 11.1401
+     - 7.69725
+     - 6.89052
+     - 10.0591
      - model against a whole-macro read
    * - trim_bench
      - at most 0
@@ -488,11 +486,11 @@ The macro:
    * - wordline_edge
      - at most 40
      - ps
-     - 28.61
+     - 28.57
      - 36.6
-     - 28.36
-     - 35.04
-     - 35.68
+     - 28.38
+     - 35
+     - 35.79
      - schematic, extracted column
    * - pair_skew
      - at most 5
@@ -500,53 +498,53 @@ The macro:
      - 0.01
      - 0.04
      - 0.01
-     - 0.01
+     - 0.02
      - 0.03
      - schematic, extracted column
    * - trim_code0
      - at most 60
      - mV
-     - -2.24163
-     - 96.2035
-     - -2.50395
-     - -1.94198
-     - 161.179
+     - -2.21115
+     - 95.8834
+     - -2.50565
+     - -1.97118
+     - 149.868
      - schematic, extracted column
    * - trim_step_min
      - at least 80
      - mV
-     - 119.537
-     - 111.026
-     - 119.196
-     - 87.868
-     - 115.79
+     - 117.98
+     - 120.731
+     - 120.605
+     - 88.322
+     - 116.66
      - schematic, extracted column
    * - trim_step_max
      - at most 150
      - mV
-     - 203.622
-     - 140.979
-     - 175.388
-     - 120.686
-     - 171.753
+     - 203.706
+     - 140.999
+     - 175.402
+     - 120.35
+     - 171.49
      - schematic, extracted column
    * - wordline_off_at_sae
      - at most 300
      - mV
-     - 0.118406
-     - 0.20467
-     - 0.57036
-     - 0.178322
-     - 0.159601
+     - 0.11897
+     - 0.15886
+     - 0.624041
+     - 0.178373
+     - 0.186325
      - schematic, extracted column
    * - block_select_margin
      - at least 100
      - ps
-     - 520
-     - 742
-     - 419
-     - 721
-     - 597
+     - 398
+     - 478
+     - 343
+     - 563
+     - 420
      - schematic, extracted column
    * - write_margin
      - at most 0
@@ -615,17 +613,17 @@ Reported figures from the same run:
      - 9.31 mV
      - schematic, extracted column
    * - read access at the 4 ns stretch (read_access_4ns), worst corner
-     - 3.228 ns at ss_cold, met
+     - 3.074 ns at ss_cold, met
      - schematic, extracted column
    * - dependable ratio at the 0.60 stretch (dependable_ratio_60)
      - 0.645, 23 of 40 samples over 0.60, missed
      - schematic, extracted column
    * - supply current at code 7 (supply_current_code7), tt
-     - 250.7 uA
+     - 251.7 uA
      - schematic, extracted column
 
-The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.129 ns, and the macro bench's
-worst normal-mode read at the same code 2.129 ns.
+The model bench's whole-macro read at tt (code 2, trtol=1) gives 2.130 ns, and the macro bench's
+worst normal-mode read at the same code 2.127 ns.
 
 Plots
 -----

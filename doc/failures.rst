@@ -236,8 +236,16 @@ them at 0.65 um as now (its NMOS too), no unselected word line rose above 15 mV,
 select falls in time, and every read was right. The crossing
 corners were rerun on the fixed design (Crossing corners): the largest trim step holds at the
 three crossings where it held, code 0 at ss_cold_low_rc went from 125.5 to 134.9 mV (7.5%, within
-a tenth), and the word-line edge, the dependable ratio and the power-up read are as they were. The
-locked corners are in the CI run that the README names.
+a tenth), and the word-line edge, the dependable ratio and the power-up read are as they were.
+
+In the CI run of 6f1a3c5 the row reads 248.81 uA (246.61 uA on the walk, 235.19 uA on the row
+pairs, 251.68 uA at code 7), no read wrong, and every other row holds where it held. Against the CI
+run of 0668f59 the block-select margin fell by 76 to 264 ps, to 343 ps at its least (ff_hot), as
+the address and row-select lines settle later; trim_code0 fell from 161.2 to 149.9 mV at sf_cold
+and from 96.2 to 95.9 mV at ss_cold, and trim_step_max moved from 203.6 to 203.7 mV at tt and from
+171.8 to 171.5 mV at sf_cold. The search at ss_cold settled code 1 where it had settled code 2, so
+the read access there is 3.074 ns (3.228 before) and the split 238.8 mV (371.5); model_split_error
+is at most 11.1% (ss_cold), against 13.0% (sf_cold) before.
 
 Wake time taken from Q's power-up
 ---------------------------------

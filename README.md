@@ -21,7 +21,7 @@ retains. Everything inside the macro is nfet_01v8 and pfet_01v8, from 1.62 to 1.
 
 ## Results
 
-The run is `.ci/run` on a clean clone of commit 0668f59 (2026-12-26), whose output ends with these
+The run is `.ci/run` on a clean clone of commit 6f1a3c5 (2026-12-26), whose output ends with these
 tables, typed out by `bench/results_table.py` from signoff's `values.csv`; each cell is the worst
 value at that corner, or the range where a row has two bounds. Every block is simulated at
 transistor level; the column is its extraction from the drawn layout (capacitance only) wherever
@@ -41,9 +41,9 @@ fifteen columns' extracted load:
 
 | row | limit | unit | tt | ss_cold | ff_hot | fs_hot | sf_cold | netlist (signoff) | column |
 |---|---|---|---|---|---|---|---|---|---|
-| column_highspeed_ratio | <= 0.65 |  | 0.570187 | 0.562723 | 0.580909 | 0.547954 | 0.589195 | layout | extracted |
-| column_wordline_edge | <= 40 | ps | 28.82 | 36.56 | 28.43 | 35.05 | 35.79 | layout | extracted |
-| column_pair_skew | <= 5 | ps | 0.01 | 0.04 | 0.01 | 0.01 | 0.03 | layout | extracted |
+| column_highspeed_ratio | <= 0.65 |  | 0.570303 | 0.562723 | 0.58076 | 0.547853 | 0.589358 | layout | extracted |
+| column_wordline_edge | <= 40 | ps | 28.82 | 36.58 | 28.42 | 35.06 | 35.82 | layout | extracted |
+| column_pair_skew | <= 5 | ps | 0.02 | 0.04 | 0 | 0.01 | 0.03 | layout | extracted |
 
 column_highspeed_ratio and highspeed_ratio are the time from the selected word line's 50% rise to a
 100 mV bitline split, high-speed over normal mode.
@@ -54,17 +54,17 @@ The macro (`signoff/ardpairsram.toml`):
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | >= 24 and <= 24 | reads | 24 |  |  |  |  | schematic | extracted |
 | function | >= 24 and <= 24 | reads | 24 | 24 | 24 | 24 | 24 | schematic | extracted |
-| read_access | <= 6 | ns | 2.129 | 3.228 | 1.677 | 2.76 | 2.614 | schematic | extracted |
-| bitline_split | >= 100 | mV | 334.17 | 371.51 | 304.63 | 212.32 | 333.93 | schematic | extracted |
-| highspeed_ratio | <= 0.65 |  | 0.570369 | 0.562923 | 0.580588 | 0.547918 | 0.589379 | schematic | extracted |
-| dependable_ratio | <= 0.7 |  | 0.645168 |  |  |  |  | schematic | extracted |
+| read_access | <= 6 | ns | 2.127 | 3.074 | 1.679 | 2.758 | 2.613 | schematic | extracted |
+| bitline_split | >= 100 | mV | 326.65 | 238.78 | 304.02 | 212.18 | 322.55 | schematic | extracted |
+| highspeed_ratio | <= 0.65 |  | 0.570369 | 0.562879 | 0.580674 | 0.54802 | 0.589311 | schematic | extracted |
+| dependable_ratio | <= 0.7 |  | 0.645133 |  |  |  |  | schematic | extracted |
 | dependable_upsets | <= 0 | cells | 0 |  |  |  |  | schematic | extracted |
-| wake | <= 30 | ns | 22.6321 | 24.0088 | 22.0127 | 23.4021 | 23.3215 | schematic | extracted |
+| wake | <= 30 | ns | 22.6513 | 24.1225 | 22.0046 | 23.4012 | 23.3856 | schematic | extracted |
 | retention_current | <= 15 | uA |  |  | 1.58568 |  |  | schematic | extracted |
-| supply_current | <= 250 | uA | 248.63 |  |  |  |  | schematic | extracted |
+| supply_current | <= 250 | uA | 248.807 |  |  |  |  | schematic | extracted |
 | margin_offset | >= 60 and <= 90 | mV | 76.274 | 74.168 | 72.39 | 63.53 | 68.1 | schematic | extracted |
-| model_agreement | <= 15 | % | 0.989541 | 1.44615 | 1.33314 | 0.0192103 | 2.33785 | schematic |  |
-| model_read_access | <= 6 | ns | 2.1082 | 3.0306 | 1.6534 | 2.7584 | 2.5545 | schematic |  |
+| model_agreement | <= 15 | % | 1.0424 | 1.39439 | 1.36298 | 0.0398637 | 2.45413 | schematic |  |
+| model_read_access | <= 6 | ns | 2.1075 | 3.0316 | 1.6529 | 2.7583 | 2.551 | schematic |  |
 | trim_bench | <= 0 |  | 0 |  |  |  |  | configured |  |
 | trim_cases | >= 9 |  | 9 |  |  |  |  | configured |  |
 | reset_test | <= 0 |  | 0 |  |  |  |  | configured |  |
@@ -77,16 +77,16 @@ The macro (`signoff/ardpairsram.toml`):
 | power_reads | <= 0 | bits | 0 |  |  |  |  | schematic | extracted |
 | retention_data | <= 0 | cells |  |  | 0 |  |  | schematic | extracted |
 | powerup_first_read | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic | extracted |
-| wordline_edge | <= 40 | ps | 28.61 | 36.6 | 28.36 | 35.04 | 35.68 | schematic | extracted |
-| pair_skew | <= 5 | ps | 0.01 | 0.04 | 0.01 | 0.01 | 0.03 | schematic | extracted |
-| trim_code0 | <= 60 | mV | -2.24163 | 96.2035 | -2.50395 | -1.94198 | 161.179 | schematic | extracted |
-| trim_step_min | >= 80 | mV | 119.537 | 111.026 | 119.196 | 87.868 | 115.79 | schematic | extracted |
-| trim_step_max | <= 150 | mV | 203.622 | 140.979 | 175.388 | 120.686 | 171.753 | schematic | extracted |
-| wordline_off_at_sae | <= 300 | mV | 0.118406 | 0.20467 | 0.57036 | 0.178322 | 0.159601 | schematic | extracted |
-| block_select_margin | >= 100 | ps | 520 | 742 | 419 | 721 | 597 | schematic | extracted |
+| wordline_edge | <= 40 | ps | 28.57 | 36.6 | 28.38 | 35 | 35.79 | schematic | extracted |
+| pair_skew | <= 5 | ps | 0.01 | 0.04 | 0.01 | 0.02 | 0.03 | schematic | extracted |
+| trim_code0 | <= 60 | mV | -2.21115 | 95.8834 | -2.50565 | -1.97118 | 149.868 | schematic | extracted |
+| trim_step_min | >= 80 | mV | 117.98 | 120.731 | 120.605 | 88.322 | 116.66 | schematic | extracted |
+| trim_step_max | <= 150 | mV | 203.706 | 140.999 | 175.402 | 120.35 | 171.49 | schematic | extracted |
+| wordline_off_at_sae | <= 300 | mV | 0.11897 | 0.15886 | 0.624041 | 0.178373 | 0.186325 | schematic | extracted |
+| block_select_margin | >= 100 | ps | 398 | 478 | 343 | 563 | 420 | schematic | extracted |
 | write_margin | <= 0 | cells |  |  |  |  | 0 | schematic | extracted |
 | read_upsets_fs_hot | <= 0 | cells |  |  |  | 0 |  | schematic | extracted |
-| model_split_error | <= 15 | % | 8.15075 | 8.78032 | 8.85465 | 7.12048 | 13.0448 | schematic |  |
+| model_split_error | <= 15 | % | 6.75394 | 11.1401 | 7.69725 | 6.89052 | 10.0591 | schematic |  |
 | model_search | <= 0 |  | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
 | model_transistor_reads | <= 0 | bits | 0 | 0 | 0 | 0 | 0 | schematic |  |
@@ -101,19 +101,17 @@ by fourteen bits in four accesses, with A1, A2 and the block changing on every a
 failures, "Supply current on the busiest address order", says why this order). In all three,
 every write flips all sixteen cells of its row and every read flips every bit of Q.
 
-The table's supply_current figure is from the CI run of 0668f59, before the busy pairs were
-added. With the lighter address and row-select gates the power bench gives 248.81 uA on the busy
-pairs, 246.61 uA on the walk and 235.19 uA on the row pairs at tt (`signoff sim
-signoff/ardpairsram.toml power --corner tt`, schematic blocks, extracted column).
+In this run the busy pairs give 248.81 uA, the walk 246.61 uA and the row pairs 235.19 uA, so the
+row holds by 1.19 uA.
 
 Unmet and on the pending list: trim_code0 and trim_step_max (the analysis is in Design failures,
 "Trim steps outside the budget" and "Delay-chain units set by charge sharing, not by their legs"). The run-time targets of half the CPU time and no run over 12 minutes are missed and
 listed too (CPU time, below). The crossing corners
 are run outside CI (Crossing corners); three of their rows miss and are listed as well.
 
-Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.228 ns at
+Stretch and reported rows, which gate nothing, from the same run: read_access_4ns met (3.074 ns at
 ss_cold); dependable_ratio_60 missed (0.645, 23 of 40 samples over 0.60); sense_offset_sigma
-9.31 mV over 40 samples at tt; supply_current_code7 250.7 uA at tt; column_area 320.33 um2 (the
+9.31 mV over 40 samples at tt; supply_current_code7 251.7 uA at tt; column_area 320.33 um2 (the
 column's bounding box). All but column_area hold the extracted column.
 
 ## Running it
@@ -214,45 +212,43 @@ that vlnggen lists them, which `make cosim` checks.
 From the same CI run, as `.ci/run` prints it (`bench/run_times.py`): the wall-clock time of each
 run, from its deck's start to its log's last line, or a command bench's start to its end. Each run
 is one thread on a core of its own, six at a time (capped by memory) on 8 cores. The machine ran
-slower than for the CI run of ca6d7b7 the day before: the margin bench, which holds the column
-alone and did not change, took 15.0 against 9.8 CPU-minutes, and the bitline and disturb benches,
-whose decoder changed only in its word-line drivers, 11.2 against 8.0 and 14.0 against 8.5.
+faster than for the CI run of 0668f59 earlier that day: the margin bench, which holds the column
+alone and did not change, took 10.2 against 15.0 CPU-minutes.
 
-The whole CI run took 111 minutes of wall-clock time and its runs 334 CPU-minutes. The planted
-faults took another 60 CPU-minutes and 42 minutes of wall clock after the rows, most of it the model
-bench under the SAE-stage fault (27.9 minutes at sf_cold). That misses the aims of 45 minutes and
-165 CPU-minutes, and the macro bench (25.2 minutes at ss_cold), the supply run (28.9 minutes, which
-now holds the address walk) and the model bench (36.2 minutes at sf_cold, 32 of them the whole-macro
-read, against 3 to 7 minutes at the other corners) miss the aim of no run over 12. The time-outs
-are 90 minutes for the macro, 120 for the supply run and the model, 20 for the wake and
-retention runs and 15 for the bitline, powerup and column runs, each over three times its longest
-run in this CI run, faults included; those of the supply run, the model, the wake and the retention
-run were raised after it. What was tried is in Design failures, "Macro bench at trtol 1 without
-saying so".
+The whole CI run took 57 minutes of wall-clock time and its runs 195 CPU-minutes. The planted
+faults took another 27 CPU-minutes and 18 minutes of wall clock after the rows, most of it the model
+bench under the SAE-stage fault (10.9 minutes at sf_cold). That misses the aims of 45 minutes and
+165 CPU-minutes, and the supply run (22.9 minutes, which now holds the busy pairs), the macro bench
+(16.0 minutes at sf_cold) and the model bench (12.3 minutes at sf_cold) miss the aim of no run over
+12. The time-outs are 90 minutes for the macro, 120 for the supply run and the model, 20 for the
+wake and retention runs and 15 for the bitline, powerup and column runs, each over three times its
+longest run in this CI run, faults included; on the slower machine of the CI run of 0668f59 the
+supply run took 28.9 minutes with fewer pairs, and the model 36.2 minutes at sf_cold. What was
+tried is in Design failures, "Macro bench at trtol 1 without saying so".
 
 The column's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| column_read | 5 | 10.9 | 2.7 | sf_cold |
-| all | 5 | 10.9 | 2.7 | column_read sf_cold |
+| column_read | 5 | 6.8 | 1.6 | sf_cold |
+| all | 5 | 6.8 | 1.6 | column_read sf_cold |
 
 The macro's configuration:
 
 | bench | runs | total, min | longest run, min | longest at |
 |---|---|---|---|---|
-| bitline | 5 | 11.2 | 2.8 | sf_cold |
-| chain | 5 | 30.1 | 7.6 | sf_cold |
-| disturb | 80 | 14.0 | 0.3 | fs_hot_sample_25 |
-| flow | 1 | 1.9 | 1.9 | tt |
-| macro | 5 | 107.9 | 25.2 | ss_cold |
-| margin | 45 | 15.0 | 0.4 | tt_sample_9 |
-| model | 5 | 68.9 | 36.2 | sf_cold |
-| power | 1 | 28.9 | 28.9 | tt |
-| powerup | 5 | 11.2 | 3.5 | sf_cold |
+| bitline | 5 | 7.2 | 1.7 | sf_cold |
+| chain | 5 | 19.0 | 6.3 | sf_cold |
+| disturb | 80 | 7.5 | 0.2 | tt_temp_125_vdd_1.62_sample_18 |
+| flow | 1 | 1.5 | 1.5 | tt |
+| macro | 5 | 68.1 | 16.0 | sf_cold |
+| margin | 45 | 10.2 | 0.3 | tt_sample_3 |
+| model | 5 | 30.2 | 12.3 | sf_cold |
+| power | 1 | 22.9 | 22.9 | tt |
+| powerup | 5 | 6.5 | 1.6 | sf_cold |
 | reset | 1 | 0.0 | 0.0 | tt |
-| retention | 1 | 5.0 | 5.0 | ff_hot |
-| trim_bench | 1 | 0.5 | 0.5 | tt |
-| wake | 5 | 25.8 | 5.7 | fs_hot |
-| write_margin | 40 | 13.1 | 0.5 | sf_cold_sample_38 |
-| all | 200 | 333.6 | 36.2 | model sf_cold |
+| retention | 1 | 1.1 | 1.1 | ff_hot |
+| trim_bench | 1 | 0.4 | 0.4 | tt |
+| wake | 5 | 11.5 | 2.6 | ff_hot |
+| write_margin | 40 | 8.6 | 0.3 | sf_cold_sample_5 |
+| all | 200 | 194.7 | 22.9 | power tt |
