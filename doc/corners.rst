@@ -65,7 +65,7 @@ schematics. The margin_offset row comes from ``make crossings SIGNOFF_JOBS=2``, 
 run crossings/crossings.toml -j 2``, started on 2026-12-24 at 15:57 UTC in the tree that became the
 commit after 64dc2fc (the plate of the margin-read capacitor on metal3, eight MIM loads a bitline);
 the margin bench holds no decoder, chain or output bit, and it was not rerun. Every other row comes
-from the tree with the lighter address and row-select gates (the commit after fff6358):
+from the tree with the lighter address and row-select gates (commit 6f1a3c5):
 ``signoff sim crossings/crossings.toml chain``, ``bitline``, ``disturb`` and ``powerup``, one run a
 bench and a corner, on 2026-12-26. Bold figures miss their row.
 

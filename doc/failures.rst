@@ -194,10 +194,11 @@ drew in scratch runs of the macro (A0: 1.4 uA in its flip-flop, 1.8 in its addre
 in the row selects; A1: 1.4, 1.9 and 1.8 in the pair decode; A3: 1.4, 3.7, 5.3 and 1.7), it ranked
 first the order that writes row 0 and reads rows 15 and 14, on which A1, A2 and the block change
 on every access. The scratch runs are copies of the supply run's macro with VDDP split by block and
-by decoder group, host inputs from PWL sources, at tt (not committed): that order drew 251.69 uA,
+by decoder group, host inputs from PWL sources, at tt (schematic blocks, extracted column; not
+committed): that order drew 251.69 uA,
 rows 15 and 7 250.44 uA and row 0 alone 231.39 uA. The power bench now ends with eight busy pairs on
 that order, six of them measured: 251.63 uA on the design as it was (`signoff sim ... power
---corner tt`), no read wrong. The code-7 pairs' window now ends just after an edge that starts an
+--corner tt`, schematic blocks, extracted column), no read wrong. The code-7 pairs' window now ends just after an edge that starts an
 access, as the other windows do, and reads 252.34 uA where it read 250.71 uA.
 
 Cause, from the same scratch runs: current that grows with each address bit that changes. Against
@@ -222,11 +223,13 @@ and left out, as each moved a trim figure that holds over its limit:
 - the row select's NMOS at 0.65 um as well: 150.2 mV there.
 
 Code 0 at that crossing is a part-pulse, and its split moved by up to 10 mV with the static sizes
-alone (chain deck rerun on copies of its netlist: 125.5 mV with the old decoder, 134.9 mV with
+alone (the chain deck of ss_cold_low_rc rerun on copies of its netlist, schematic blocks, extracted
+column: 125.5 mV with the old decoder, 134.9 mV with
 the new NAND3 and address buffers), so a first step within a few millivolts of 150 mV, as there,
 can move either way with any change to the decoder.
 
-Power run at tt after the fix (`signoff sim ... power --corner tt`): 248.81 uA on the busy pairs,
+Power run at tt after the fix (`signoff sim ... power --corner tt`, schematic blocks, extracted
+column): 248.81 uA on the busy pairs,
 246.61 uA on the walk, 235.19 uA on the row pairs and 251.68 uA at code 7, no read wrong, so the
 row holds by 1.19 uA on the worst order found. The weighted search, with weights from scratch
 runs of a version with the 9 um output PMOS (A0 6.9 uA a change, A3 10.2 uA), still ranks the busy
